@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CORNER ?= tt
+VVP := build/rtl/iadc_ctrl.vvp
+RTL := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all rtl convert unit signoff test clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# one conversion at +0.3 V, the first after power-down release
+convert: rtl
+	signoff sim signoff/iadc.toml convert --corner $(CORNER)
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/iadc.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

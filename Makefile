@@ -11,7 +11,7 @@ rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s iadc_ctrl -o $@ $(RTL)
 
 # one conversion at +0.3 V, the first after power-down release
 convert: rtl

@@ -50,7 +50,7 @@ xint1 vdd 0 inp inn w2p w2n refp refn vcm vcmi vcmref low low vbn vbnc vbp vbpc
 
 * next stages: second integrator sampling in phi1, quantizer in step 1
 xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc
-+ p1 p1b p2 p2b p1 p1b p1 p1b p2 p2b low high low high w2p w2n w2p w2n integ2
++ p1 p1b p1 p1b p2 p2b p1 p1b p2 p2b low high low high w2p w2n w2p w2n integ2
 xquant vdd 0 inp inn w1p w1n w2p w2n vcm vcm vcm p1s1 p1s1b low high p2 p2b low dh dl quantizer
 
 .control

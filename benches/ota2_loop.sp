@@ -52,7 +52,7 @@ itp 0 w2p dc 0 ac {dmi/2 + cmi}
 itn 0 w2n dc 0 ac {-dmi/2 + cmi}
 
 xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc
-+ p1 p1b p2 p2b p1h p1hb p1h p1hb p2h p2hb low high low high outp outn w2p w2n integ2
++ p1 p1b p1 p1b p2 p2b p1h p1hb p2h p2hb low high low high outp outn w2p w2n integ2
 
 * driver and loads: first integrator, which samples w2' on 6 pF a side in step 2, and the quantizer
 xint1 vdd 0 inp inn w2p w2n refp refn vcm vcmi vcmref low low vbn vbnc vbp vbpc

@@ -1,5 +1,5 @@
 .subckt integ2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc
-+ p1 p1b p2 p2b p1h p1hb p1ah p1ahb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
++ p1 p1b p1a p1ab p2 p2b p1h p1hb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
 
 * amplifier and common-mode loop
 xota vdd vss sump sumn outp outn cmc vbn vbnc vbp vbpc ota2
@@ -40,8 +40,10 @@ xcs2n8 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xsbp w1p botp p1h p1hb vdd vss tgate
 xsbn w1n botn p1h p1hb vdd vss tgate
 xsbb botp botn p2h p2hb vdd vss tgate
-xstp topp vcmi p1ah p1ahb vdd vss tgate
-xstn topn vcmi p1ah p1ahb vdd vss tgate
+* the top plates go back to vcmi in every phi1, hold included: left floating, they followed the
+* bottom plates' leakage towards w1' and leaked it into the held summing nodes (21 mV over step 2)
+xstp topp vcmi p1a p1ab vdd vss tgate
+xstn topn vcmi p1a p1ab vdd vss tgate
 xsgp topp sumn p2h p2hb vdd vss tgate
 xsgn topn sump p2h p2hb vdd vss tgate
 

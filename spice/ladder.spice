@@ -1,30 +1,32 @@
 .subckt ladder refp refn vss vcm vcmi vcmref thp thn
 
-* string, 24 segments of 23 squares with heads: 180 kohm, 5 uA from 0.9 V
-xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr11 tap10 thn vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr12 thn vcm vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr13 vcm thp vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr14 thp vcmi vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr15 vcmi tap15 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr16 tap15 tap16 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr17 tap16 tap17 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr18 tap17 tap18 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr24 tap23 refp vss sky130_fd_pr__res_high_po w=1 l=21.9
+* string, 24 segments of about 6 squares with heads: 45 kohm, 20 uA from 0.9 V
+* the 11 kohm at vcm lets the tap recover in about 0.4 us from the charge that the floating
+* plates return at the first phase after power-down
+xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr11 tap10 thn vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr12 thn vcm vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr13 vcm thp vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr14 thp vcmi vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr15 vcmi tap15 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr16 tap15 tap16 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr17 tap16 tap17 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr18 tap17 tap18 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr24 tap23 refp vss sky130_fd_pr__res_high_po w=1 l=4.58
 
 * vcm decoupling, 36 pF: the sampling and dac caps return their unbalanced charge here every half clock
 xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

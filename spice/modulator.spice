@@ -13,7 +13,7 @@ xphases vdd vss clk pd rst_next hold_next step2_next pre_next
 xinteg1 vdd vss inp inn w2p w2n refp refn vcm vcmi vcmref dh dl vbn vbnc vbp vbpc
 + p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b rst1 rst1b pre preb w1p w1n w1p w1n integ1
 xinteg2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc
-+ p1 p1b p2 p2b p1h p1hb p1ah p1ahb p2h p2hb rst2 rst2b pre preb w2p w2n w2p w2n integ2
++ p1 p1b p1a p1ab p2 p2b p1h p1hb p2h p2hb rst2 rst2b pre preb w2p w2n w2p w2n integ2
 
 * three-level quantizer
 xquant vdd vss inp inn w1p w1n w2p w2n vcm thp thn p1s1 p1s1b p1s2 p1s2b p2 p2b stb dh dl quantizer

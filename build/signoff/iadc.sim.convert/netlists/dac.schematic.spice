@@ -1,4 +1,9 @@
 * dac
+.subckt tgate2 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends tgate2
+
 .subckt tgate a b c cb vdd vss
 xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,30 +42,20 @@ xcp1 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp2 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp3 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp4 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xspup1 bp refp up upb vdd vss tgate
-xspup2 bp refp up upb vdd vss tgate
-xspdown1 bp refn down downb vdd vss tgate
-xspdown2 bp refn down downb vdd vss tgate
-xspzero1 bp vcm zero zerob vdd vss tgate
-xspzero2 bp vcm zero zerob vdd vss tgate
-xspcm1 bp vcm p1s1 p1s1b vdd vss tgate
-xspcm2 bp vcm p1s1 p1s1b vdd vss tgate
-xspw21 bp w2p p1s2 p1s2b vdd vss tgate
-xspw22 bp w2p p1s2 p1s2b vdd vss tgate
+xspup bp refp up upb vdd vss tgate2
+xspdown bp refn down downb vdd vss tgate2
+xspzero bp vcm zero zerob vdd vss tgate2
+xspcm bp vcm p1s1 p1s1b vdd vss tgate2
+xspw2 bp w2p p1s2 p1s2b vdd vss tgate2
 xcn1 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn3 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn4 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsnup1 bn refn up upb vdd vss tgate
-xsnup2 bn refn up upb vdd vss tgate
-xsndown1 bn refp down downb vdd vss tgate
-xsndown2 bn refp down downb vdd vss tgate
-xsnzero1 bn vcm zero zerob vdd vss tgate
-xsnzero2 bn vcm zero zerob vdd vss tgate
-xsncm1 bn vcm p1s1 p1s1b vdd vss tgate
-xsncm2 bn vcm p1s1 p1s1b vdd vss tgate
-xsnw21 bn w2n p1s2 p1s2b vdd vss tgate
-xsnw22 bn w2n p1s2 p1s2b vdd vss tgate
+xsnup bn refn up upb vdd vss tgate2
+xsndown bn refp down downb vdd vss tgate2
+xsnzero bn vcm zero zerob vdd vss tgate2
+xsncm bn vcm p1s1 p1s1b vdd vss tgate2
+xsnw2 bn w2n p1s2 p1s2b vdd vss tgate2
 xcda1 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda2 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda3 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -69,14 +64,10 @@ xcdb1 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb2 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb3 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb4 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsdarefp1 dummya refp zero zerob vdd vss tgate
-xsdarefp2 dummya refp zero zerob vdd vss tgate
-xsdacm1 dummya vcm zerob zero vdd vss tgate
-xsdacm2 dummya vcm zerob zero vdd vss tgate
-xsdbrefn1 dummyb refn zero zerob vdd vss tgate
-xsdbrefn2 dummyb refn zero zerob vdd vss tgate
-xsdbcm1 dummyb vcm zerob zero vdd vss tgate
-xsdbcm2 dummyb vcm zerob zero vdd vss tgate
+xsdarefp dummya refp zero zerob vdd vss tgate2
+xsdacm dummya vcm zerob zero vdd vss tgate2
+xsdbrefn dummyb refn zero zerob vdd vss tgate2
+xsdbcm dummyb vcm zerob zero vdd vss tgate2
 xsdtop dummytop vcm p1 p1b vdd vss tgate
 cw_platep platep vss 10f
 cw_platen platen vss 10f

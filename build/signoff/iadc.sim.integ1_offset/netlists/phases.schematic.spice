@@ -106,9 +106,15 @@ xck2inv ck2 ck2b vdd vss phases_inv nwidth=0.42 pwidth=0.84
 cw_clk clk vss 3f
 cw_ck1b ck1b vss 3f
 cw_ck2b ck2b vss 3f
-xn1 ck1b t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
-xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
+xhold1 ck1b hold1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold2 hold1 hold2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold3 hold2 hold3 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold4 hold3 hold4 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xck1s ck1b hold4 ck1sn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
+xck1sinv ck1sn ck1s vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xn1 ck1s t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
+xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
+xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
 xp1nor n1 d1 p1n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
 xp1inv p1n p1i vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xa1 n1 a1n vdd vss phases_inv nwidth=0.42 pwidth=0.84
@@ -117,8 +123,8 @@ xgap1 p1i t1 m1 vdd vss phases_gap
 cw_p1i p1i vss 5f
 cw_a1i a1i vss 3f
 xn2 ck2b t1 n2 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe2 n2 e2a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
-xe2b e2a d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
+xe2 n2 e2a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
+xe2b e2a d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
 xp2nor n2 d2 p2n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
 xp2inv p2n p2i vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xa2 n2 a2n vdd vss phases_inv nwidth=0.42 pwidth=0.84
@@ -152,9 +158,7 @@ xp1s2 p1i step2q p1s2n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp1h p1i holdqb p1hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp1ah a1i holdqb p1ahn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp2h p2i holdqb p2hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xstbh ck2 p2i stbh vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xstb p1i stbh stbi vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xstbinv stbi stbn vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xstbinv ck2 stbn vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xstbout stbn stb vdd vss phases_inv nwidth=1 pwidth=2.5
 xo_p1 p1n p1i p1 p1b vdd vss phases_out
 xo_p1a a1n a1i p1a p1ab vdd vss phases_out

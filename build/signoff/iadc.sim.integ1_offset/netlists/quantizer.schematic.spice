@@ -9,7 +9,7 @@ xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xckip cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckin cki ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xthn left thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -90,8 +90,8 @@ xsw2n2 bw2n w2n p1s2 p1s2b vdd vss tgate
 xsw2n3 bw2n vcm p2 p2b vdd vss tgate
 xsrp sump vcm p2 p2b vdd vss tgate
 xsrn sumn vcm p2 p2b vdd vss tgate
-xrthp thp thplocal vss sky130_fd_pr__res_high_po w=1 l=62
-xrthn thn thnlocal vss sky130_fd_pr__res_high_po w=1 l=62
+xrthp thp thplocal vss sky130_fd_pr__res_high_po w=0.5 l=150
+xrthn thn thnlocal vss sky130_fd_pr__res_high_po w=0.5 l=150
 xcthp1 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcthp2 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcthp3 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

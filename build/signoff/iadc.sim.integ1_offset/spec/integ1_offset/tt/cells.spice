@@ -1,30 +1,30 @@
 * The cells of bench integ1_offset
 * ladder
 .subckt ladder refp refn vss vcm vcmi vcmref thp thn
-xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr11 tap10 thn vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr12 thn vcm vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr13 vcm thp vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr14 thp vcmi vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr15 vcmi tap15 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr16 tap15 tap16 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr17 tap16 tap17 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr18 tap17 tap18 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr24 tap23 refp vss sky130_fd_pr__res_high_po w=1 l=21.9
+xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr11 tap10 thn vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr12 thn vcm vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr13 vcm thp vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr14 thp vcmi vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr15 vcmi tap15 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr16 tap15 tap16 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr17 tap16 tap17 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr18 tap17 tap18 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr24 tap23 refp vss sky130_fd_pr__res_high_po w=1 l=4.58
 xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -68,7 +68,7 @@ xcthn5 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcmref1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcmref2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcmref3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_vcm vcm vss 10f
+cw_vcm vcm vss 20f
 cw_vcmi vcmi vss 10f
 cw_thp thp vss 5f
 cw_thn thn vss 5f
@@ -77,7 +77,7 @@ cw_vcmref vcmref vss 5f
 
 * bias
 .subckt bias vdd vss ibias pd pdb vbn vbnc vbp vbpc
-xpinup ibias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpindown ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpinswn ibias pdb vbnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpinswp ibias pd vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrref1 vbnc rmid vss sky130_fd_pr__res_high_po w=0.35 l=37
@@ -223,9 +223,15 @@ xck2inv ck2 ck2b vdd vss phases_inv nwidth=0.42 pwidth=0.84
 cw_clk clk vss 3f
 cw_ck1b ck1b vss 3f
 cw_ck2b ck2b vss 3f
-xn1 ck1b t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
-xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
+xhold1 ck1b hold1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold2 hold1 hold2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold3 hold2 hold3 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xhold4 hold3 hold4 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
+xck1s ck1b hold4 ck1sn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
+xck1sinv ck1sn ck1s vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xn1 ck1s t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
+xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
+xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
 xp1nor n1 d1 p1n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
 xp1inv p1n p1i vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xa1 n1 a1n vdd vss phases_inv nwidth=0.42 pwidth=0.84
@@ -234,8 +240,8 @@ xgap1 p1i t1 m1 vdd vss phases_gap
 cw_p1i p1i vss 5f
 cw_a1i a1i vss 3f
 xn2 ck2b t1 n2 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe2 n2 e2a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
-xe2b e2a d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.2 plength=1.6
+xe2 n2 e2a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
+xe2b e2a d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
 xp2nor n2 d2 p2n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
 xp2inv p2n p2i vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xa2 n2 a2n vdd vss phases_inv nwidth=0.42 pwidth=0.84
@@ -269,9 +275,7 @@ xp1s2 p1i step2q p1s2n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp1h p1i holdqb p1hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp1ah a1i holdqb p1ahn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
 xp2h p2i holdqb p2hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xstbh ck2 p2i stbh vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xstb p1i stbh stbi vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xstbinv stbi stbn vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xstbinv ck2 stbn vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xstbout stbn stb vdd vss phases_inv nwidth=1 pwidth=2.5
 xo_p1 p1n p1i p1 p1b vdd vss phases_out
 xo_p1a a1n a1i p1a p1ab vdd vss phases_out
@@ -299,7 +303,7 @@ xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xckip cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckin cki ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xthn left thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -380,8 +384,8 @@ xsw2n2 bw2n w2n p1s2 p1s2b vdd vss tgate
 xsw2n3 bw2n vcm p2 p2b vdd vss tgate
 xsrp sump vcm p2 p2b vdd vss tgate
 xsrn sumn vcm p2 p2b vdd vss tgate
-xrthp thp thplocal vss sky130_fd_pr__res_high_po w=1 l=62
-xrthn thn thnlocal vss sky130_fd_pr__res_high_po w=1 l=62
+xrthp thp thplocal vss sky130_fd_pr__res_high_po w=0.5 l=150
+xrthn thn thnlocal vss sky130_fd_pr__res_high_po w=0.5 l=150
 xcthp1 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcthp2 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcthp3 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -487,17 +491,17 @@ cw_outn outn vss 10f
 cw_cmc cmc vss 5f
 .ends ota1
 
-* cmfb
+* cmfb1
 .subckt tgate a b c cb vdd vss
 xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tgate
 
-.subckt cmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b pre preb
-xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.subckt cmfb1 vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b pre preb
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xr1tp topp vcm p1 p1b vdd vss tgate
 xr1tn topn vcm p1 p1b vdd vss tgate
 xr1bp botp vcmref p1 p1b vdd vss tgate
@@ -513,14 +517,19 @@ xptp topp vcm pre preb vdd vss tgate
 xptn topn vcm pre preb vdd vss tgate
 xpbp botp vcmref pre preb vdd vss tgate
 xpbn botn vcmref pre preb vdd vss tgate
-cw_cmc cmc vss 3f
+cw_cmc cmc vss 8f
 cw_topp topp vss 2f
 cw_topn topn vss 2f
 cw_botp botp vss 2f
 cw_botn botn vss 2f
-.ends cmfb
+.ends cmfb1
 
 * dac
+.subckt tgate2 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends tgate2
+
 .subckt tgate a b c cb vdd vss
 xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -559,30 +568,20 @@ xcp1 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp2 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp3 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp4 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xspup1 bp refp up upb vdd vss tgate
-xspup2 bp refp up upb vdd vss tgate
-xspdown1 bp refn down downb vdd vss tgate
-xspdown2 bp refn down downb vdd vss tgate
-xspzero1 bp vcm zero zerob vdd vss tgate
-xspzero2 bp vcm zero zerob vdd vss tgate
-xspcm1 bp vcm p1s1 p1s1b vdd vss tgate
-xspcm2 bp vcm p1s1 p1s1b vdd vss tgate
-xspw21 bp w2p p1s2 p1s2b vdd vss tgate
-xspw22 bp w2p p1s2 p1s2b vdd vss tgate
+xspup bp refp up upb vdd vss tgate2
+xspdown bp refn down downb vdd vss tgate2
+xspzero bp vcm zero zerob vdd vss tgate2
+xspcm bp vcm p1s1 p1s1b vdd vss tgate2
+xspw2 bp w2p p1s2 p1s2b vdd vss tgate2
 xcn1 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn3 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn4 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsnup1 bn refn up upb vdd vss tgate
-xsnup2 bn refn up upb vdd vss tgate
-xsndown1 bn refp down downb vdd vss tgate
-xsndown2 bn refp down downb vdd vss tgate
-xsnzero1 bn vcm zero zerob vdd vss tgate
-xsnzero2 bn vcm zero zerob vdd vss tgate
-xsncm1 bn vcm p1s1 p1s1b vdd vss tgate
-xsncm2 bn vcm p1s1 p1s1b vdd vss tgate
-xsnw21 bn w2n p1s2 p1s2b vdd vss tgate
-xsnw22 bn w2n p1s2 p1s2b vdd vss tgate
+xsnup bn refn up upb vdd vss tgate2
+xsndown bn refp down downb vdd vss tgate2
+xsnzero bn vcm zero zerob vdd vss tgate2
+xsncm bn vcm p1s1 p1s1b vdd vss tgate2
+xsnw2 bn w2n p1s2 p1s2b vdd vss tgate2
 xcda1 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda2 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda3 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -591,14 +590,10 @@ xcdb1 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb2 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb3 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb4 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsdarefp1 dummya refp zero zerob vdd vss tgate
-xsdarefp2 dummya refp zero zerob vdd vss tgate
-xsdacm1 dummya vcm zerob zero vdd vss tgate
-xsdacm2 dummya vcm zerob zero vdd vss tgate
-xsdbrefn1 dummyb refn zero zerob vdd vss tgate
-xsdbrefn2 dummyb refn zero zerob vdd vss tgate
-xsdbcm1 dummyb vcm zerob zero vdd vss tgate
-xsdbcm2 dummyb vcm zerob zero vdd vss tgate
+xsdarefp dummya refp zero zerob vdd vss tgate2
+xsdacm dummya vcm zerob zero vdd vss tgate2
+xsdbrefn dummyb refn zero zerob vdd vss tgate2
+xsdbcm dummyb vcm zerob zero vdd vss tgate2
 xsdtop dummytop vcm p1 p1b vdd vss tgate
 cw_platep platep vss 10f
 cw_platen platen vss 10f
@@ -613,6 +608,18 @@ cw_upb upb vss 5f
 cw_down down vss 5f
 cw_downb downb vss 5f
 .ends dac
+
+* tgate2
+.subckt tgate2 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends tgate2
+
+* tgate4
+.subckt tgate4 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends tgate4
 
 * tgate
 .subckt tgate a b c cb vdd vss
@@ -659,3 +666,36 @@ cw_outp outp vss 5f
 cw_outn outn vss 5f
 cw_cmc cmc vss 3f
 .ends ota2
+
+* cmfb
+.subckt tgate a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tgate
+
+.subckt cmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b pre preb
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xr1tp topp vcm p1 p1b vdd vss tgate
+xr1tn topn vcm p1 p1b vdd vss tgate
+xr1bp botp vcmref p1 p1b vdd vss tgate
+xr1bn botn vcmref p1 p1b vdd vss tgate
+xr2tp topp outp p2 p2b vdd vss tgate
+xr2tn topn outn p2 p2b vdd vss tgate
+xr2bp botp cmc p2 p2b vdd vss tgate
+xr2bn botn cmc p2 p2b vdd vss tgate
+xpop outp vcm pre preb vdd vss tgate
+xpon outn vcm pre preb vdd vss tgate
+xpoc cmc vcmref pre preb vdd vss tgate
+xptp topp vcm pre preb vdd vss tgate
+xptn topn vcm pre preb vdd vss tgate
+xpbp botp vcmref pre preb vdd vss tgate
+xpbn botn vcmref pre preb vdd vss tgate
+cw_cmc cmc vss 3f
+cw_topp topp vss 2f
+cw_topn topn vss 2f
+cw_botp botp vss 2f
+cw_botn botn vss 2f
+.ends cmfb

@@ -17,7 +17,7 @@
 .include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
 .include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
 .include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.option seed=1 reltol=1e-4
+.option seed=1 
 .temp 27
 .param vdd=1.8
 .param vrefp=1.35
@@ -26,7 +26,7 @@
 .include cells.spice
 .subckt integ1 vdd vss inp inn w2p w2n refp refn vcm vcmi vcmref dh dl vbn vbnc vbp vbpc  p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b rst1 rst1b pre preb outp outn w1p w1n
 xota vdd vss sump sumn outp outn cmc vbn vbnc vbp vbpc ota1
-xcmfb vdd vss w1p w1n vcm vcmref cmc p1 p1b p2 p2b pre preb cmfb
+xcmfb vdd vss w1p w1n vcm vcmref cmc p1 p1b p2 p2b pre preb cmfb1
 xci1p1 sump w1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xci1p2 sump w1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xci1p3 sump w1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -48,32 +48,15 @@ xcs1p2 topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs1n1 topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs1n2 topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdac vdd vss refp refn vcm w2p w2n dh dl p1 p1b p1s1 p1s1b p1s2 p1s2b p2 p2b topp topn dac
-xsip1 inp botp p1s1 p1s1b vdd vss tgate
-xsip2 inp botp p1s1 p1s1b vdd vss tgate
-xsin1 inn botn p1s1 p1s1b vdd vss tgate
-xsin2 inn botn p1s1 p1s1b vdd vss tgate
-xswp1 w2p botp p1s2 p1s2b vdd vss tgate
-xswp2 w2p botp p1s2 p1s2b vdd vss tgate
-xswn1 w2n botn p1s2 p1s2b vdd vss tgate
-xswn2 w2n botn p1s2 p1s2b vdd vss tgate
-xsb1 botp botn p2 p2b vdd vss tgate
-xsb2 botp botn p2 p2b vdd vss tgate
-xstp1 topp vcmi p1a p1ab vdd vss tgate
-xstp2 topp vcmi p1a p1ab vdd vss tgate
-xstp3 topp vcmi p1a p1ab vdd vss tgate
-xstp4 topp vcmi p1a p1ab vdd vss tgate
-xstn1 topn vcmi p1a p1ab vdd vss tgate
-xstn2 topn vcmi p1a p1ab vdd vss tgate
-xstn3 topn vcmi p1a p1ab vdd vss tgate
-xstn4 topn vcmi p1a p1ab vdd vss tgate
-xsgp1 topp sump p2a p2ab vdd vss tgate
-xsgp2 topp sump p2a p2ab vdd vss tgate
-xsgp3 topp sump p2a p2ab vdd vss tgate
-xsgp4 topp sump p2a p2ab vdd vss tgate
-xsgn1 topn sumn p2a p2ab vdd vss tgate
-xsgn2 topn sumn p2a p2ab vdd vss tgate
-xsgn3 topn sumn p2a p2ab vdd vss tgate
-xsgn4 topn sumn p2a p2ab vdd vss tgate
+xsip inp botp p1s1 p1s1b vdd vss tgate2
+xsin inn botn p1s1 p1s1b vdd vss tgate2
+xswp w2p botp p1s2 p1s2b vdd vss tgate2
+xswn w2n botn p1s2 p1s2b vdd vss tgate2
+xsb botp botn p2 p2b vdd vss tgate2
+xstp topp vcmi p1a p1ab vdd vss tgate4
+xstn topn vcmi p1a p1ab vdd vss tgate4
+xsgp topp sumn p2a p2ab vdd vss tgate4
+xsgn topn sump p2a p2ab vdd vss tgate4
 xsrp sump w1n rst1 rst1b vdd vss tgate
 xsrn sumn w1p rst1 rst1b vdd vss tgate
 xspp sump vcmi pre preb vdd vss tgate
@@ -89,7 +72,7 @@ cw_w1n w1n vss 420f
 cw_outp outp vss 5f
 cw_outn outn vss 5f
 .ends
-.subckt integ2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p2 p2b p1h p1hb p1ah p1ahb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
+.subckt integ2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p1a p1ab p2 p2b p1h p1hb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
 xota vdd vss sump sumn outp outn cmc vbn vbnc vbp vbpc ota2
 xcmfb vdd vss w2p w2n vcm vcmref cmc p1 p1b p2 p2b pre preb cmfb
 xci2p1 sump w2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -123,10 +106,10 @@ xcs2n8 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xsbp w1p botp p1h p1hb vdd vss tgate
 xsbn w1n botn p1h p1hb vdd vss tgate
 xsbb botp botn p2h p2hb vdd vss tgate
-xstp topp vcmi p1ah p1ahb vdd vss tgate
-xstn topn vcmi p1ah p1ahb vdd vss tgate
-xsgp topp sump p2h p2hb vdd vss tgate
-xsgn topn sumn p2h p2hb vdd vss tgate
+xstp topp vcmi p1a p1ab vdd vss tgate
+xstn topn vcmi p1a p1ab vdd vss tgate
+xsgp topp sumn p2h p2hb vdd vss tgate
+xsgn topn sump p2h p2hb vdd vss tgate
 xsrpn sump rst2 w2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrpp sump rst2b w2n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrnn sumn rst2 w2p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -172,12 +155,12 @@ xladder refp refn 0 vcm vcmi vcmref thp thn ladder
 xbias vdd 0 ibias pdo pdob vbn vbnc vbp vbpc bias
 xphases vdd 0 clk pd rst_next low low pre_next  p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b p1h p1hb p1ah p1ahb p2h p2hb  rst1 rst1b rst2 rst2b pre preb pdo pdob stb phases
 xint1 vdd 0 inp inn w2p w2n refp refn vcm vcmi vcmref low low vbn vbnc vbp vbpc  p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b rst1 rst1b pre preb w1p w1n w1p w1n integ1
-xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p2 p2b p1h p1hb p1ah p1ahb p2h p2hb rst2 rst2b pre preb w2p w2n w2p w2n integ2
+xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p1a p1ab p2 p2b p1h p1hb p2h p2hb rst2 rst2b pre preb w2p w2n w2p w2n integ2
 xquant vdd 0 inp inn w1p w1n w2p w2n vcm thp thn p1s1 p1s1b p1s2 p1s2b p2 p2b stb dh dl quantizer
 .save v(w1p) v(w1n)
 .control
 set num_threads=1
-tran 2n 12.2u 0 5n
+tran 20n 12.2u
 let w1d = v(w1p) - v(w1n)
 meas tran w1_start find w1d at=3.95u
 meas tran w1_end find w1d at=11.95u

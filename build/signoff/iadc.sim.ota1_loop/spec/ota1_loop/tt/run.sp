@@ -72,7 +72,7 @@ cw_w1n w1n vss 420f
 cw_outp outp vss 5f
 cw_outn outn vss 5f
 .ends
-.subckt integ2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p2 p2b p1h p1hb p1ah p1ahb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
+.subckt integ2 vdd vss w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p1a p1ab p2 p2b p1h p1hb p2h p2hb rst2 rst2b pre preb outp outn w2p w2n
 xota vdd vss sump sumn outp outn cmc vbn vbnc vbp vbpc ota2
 xcmfb vdd vss w2p w2n vcm vcmref cmc p1 p1b p2 p2b pre preb cmfb
 xci2p1 sump w2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -106,8 +106,8 @@ xcs2n8 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xsbp w1p botp p1h p1hb vdd vss tgate
 xsbn w1n botn p1h p1hb vdd vss tgate
 xsbb botp botn p2h p2hb vdd vss tgate
-xstp topp vcmi p1ah p1ahb vdd vss tgate
-xstn topn vcmi p1ah p1ahb vdd vss tgate
+xstp topp vcmi p1a p1ab vdd vss tgate
+xstn topn vcmi p1a p1ab vdd vss tgate
 xsgp topp sumn p2h p2hb vdd vss tgate
 xsgn topn sump p2h p2hb vdd vss tgate
 xsrpn sump rst2 w2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,7 +162,7 @@ vtn w1n outn dc 0 ac {-dmv/2 + cmv}
 itp 0 w1p dc 0 ac {dmi/2 + cmi}
 itn 0 w1n dc 0 ac {-dmi/2 + cmi}
 xint1 vdd 0 inp inn w2p w2n refp refn vcm vcmi vcmref low low vbn vbnc vbp vbpc  p1 p1b p1 p1b p2 p2b p2 p2b p1s1 p1s1b low high low high low high outp outn w1p w1n integ1
-xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p2 p2b p1 p1b p1 p1b p2 p2b low high low high w2p w2n w2p w2n integ2
+xint2 vdd 0 w1p w1n vcm vcmi vcmref vbn vbnc vbp vbpc  p1 p1b p1 p1b p2 p2b p1 p1b p2 p2b low high low high w2p w2n w2p w2n integ2
 xquant vdd 0 inp inn w1p w1n w2p w2n vcm vcm vcm p1s1 p1s1b low high p2 p2b low dh dl quantizer
 .control
 set num_threads=1

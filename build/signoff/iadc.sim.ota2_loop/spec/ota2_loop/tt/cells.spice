@@ -1,9 +1,9 @@
 * The cells of bench ota2_loop
 * bias
 .subckt bias vdd vss ibias pd pdb vbn vbnc vbp vbpc
-xpinup ibias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpinswn ibias pdb vbnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpinswp ibias pd vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpindown ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpinswn ibias pdb vbnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpinswp ibias pd vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrref1 vbnc rmid vss sky130_fd_pr__res_high_po w=0.35 l=37
 xrref2 rmid vbn vss sky130_fd_pr__res_high_po w=0.35 l=37
 xncref1 vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,12 +12,20 @@ xnref1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xnref2 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnp1 np vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnp2 np vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp3 np vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp4 np vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncp1 vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncp2 vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncp3 vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncp4 vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcp1 vbp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpcp2 vbp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpcp3 vbp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpcp4 vbp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpp1 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpp2 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpp3 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpp4 pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnc1 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncc1 vbpc vbnc nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +50,7 @@ xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xckip cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckin cki ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xthn left thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -123,14 +131,42 @@ xsw2n2 bw2n w2n p1s2 p1s2b vdd vss tgate
 xsw2n3 bw2n vcm p2 p2b vdd vss tgate
 xsrp sump vcm p2 p2b vdd vss tgate
 xsrn sumn vcm p2 p2b vdd vss tgate
-xhigh vdd vss sump sumn thp thn stb qhigh qhighb comparator
-xlow vdd vss sumn sump thp thn stb qlow qlowb comparator
+xrthp thp thplocal vss sky130_fd_pr__res_high_po w=0.5 l=150
+xrthn thn thnlocal vss sky130_fd_pr__res_high_po w=0.5 l=150
+xcthp1 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp2 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp3 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp4 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp5 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp6 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp7 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp8 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp9 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp10 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp11 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthp12 thplocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn1 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn2 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn3 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn4 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn5 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn6 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn7 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn8 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn9 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn10 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn11 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcthn12 thnlocal vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhigh vdd vss sump sumn thplocal thnlocal stb qhigh qhighb comparator
+xlow vdd vss sumn sump thplocal thnlocal stb qlow qlowb comparator
 xdhp dh qhighb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdhn dh qhighb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlp dl qlowb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdln dl qlowb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
+cw_thplocal thplocal vss 5f
+cw_thnlocal thnlocal vss 5f
 cw_vcm vcm vss 10f
 cw_stb stb vss 5f
 .ends quantizer
@@ -249,7 +285,7 @@ xncasp3 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 xncasp4 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncasp5 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncasp6 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=8.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xsrcn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsrcn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsrcn3 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -272,7 +308,7 @@ xncasn3 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 xncasn4 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncasn5 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncasn6 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=8.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
 cw_tail tail vss 5f
 cw_foldp foldp vss 5f
 cw_foldn foldn vss 5f
@@ -281,7 +317,45 @@ cw_outn outn vss 10f
 cw_cmc cmc vss 5f
 .ends ota1
 
+* cmfb1
+.subckt tgate a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tgate
+
+.subckt cmfb1 vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b pre preb
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn topn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xr1tp topp vcm p1 p1b vdd vss tgate
+xr1tn topn vcm p1 p1b vdd vss tgate
+xr1bp botp vcmref p1 p1b vdd vss tgate
+xr1bn botn vcmref p1 p1b vdd vss tgate
+xr2tp topp outp p2 p2b vdd vss tgate
+xr2tn topn outn p2 p2b vdd vss tgate
+xr2bp botp cmc p2 p2b vdd vss tgate
+xr2bn botn cmc p2 p2b vdd vss tgate
+xpop outp vcm pre preb vdd vss tgate
+xpon outn vcm pre preb vdd vss tgate
+xpoc cmc vcmref pre preb vdd vss tgate
+xptp topp vcm pre preb vdd vss tgate
+xptn topn vcm pre preb vdd vss tgate
+xpbp botp vcmref pre preb vdd vss tgate
+xpbn botn vcmref pre preb vdd vss tgate
+cw_cmc cmc vss 8f
+cw_topp topp vss 2f
+cw_topn topn vss 2f
+cw_botp botp vss 2f
+cw_botn botn vss 2f
+.ends cmfb1
+
 * dac
+.subckt tgate2 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends tgate2
+
 .subckt tgate a b c cb vdd vss
 xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -320,30 +394,20 @@ xcp1 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp2 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp3 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcp4 platep bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xspup1 bp refp up upb vdd vss tgate
-xspup2 bp refp up upb vdd vss tgate
-xspdown1 bp refn down downb vdd vss tgate
-xspdown2 bp refn down downb vdd vss tgate
-xspzero1 bp vcm zero zerob vdd vss tgate
-xspzero2 bp vcm zero zerob vdd vss tgate
-xspcm1 bp vcm p1s1 p1s1b vdd vss tgate
-xspcm2 bp vcm p1s1 p1s1b vdd vss tgate
-xspw21 bp w2p p1s2 p1s2b vdd vss tgate
-xspw22 bp w2p p1s2 p1s2b vdd vss tgate
+xspup bp refp up upb vdd vss tgate2
+xspdown bp refn down downb vdd vss tgate2
+xspzero bp vcm zero zerob vdd vss tgate2
+xspcm bp vcm p1s1 p1s1b vdd vss tgate2
+xspw2 bp w2p p1s2 p1s2b vdd vss tgate2
 xcn1 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn2 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn3 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn4 platen bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsnup1 bn refn up upb vdd vss tgate
-xsnup2 bn refn up upb vdd vss tgate
-xsndown1 bn refp down downb vdd vss tgate
-xsndown2 bn refp down downb vdd vss tgate
-xsnzero1 bn vcm zero zerob vdd vss tgate
-xsnzero2 bn vcm zero zerob vdd vss tgate
-xsncm1 bn vcm p1s1 p1s1b vdd vss tgate
-xsncm2 bn vcm p1s1 p1s1b vdd vss tgate
-xsnw21 bn w2n p1s2 p1s2b vdd vss tgate
-xsnw22 bn w2n p1s2 p1s2b vdd vss tgate
+xsnup bn refn up upb vdd vss tgate2
+xsndown bn refp down downb vdd vss tgate2
+xsnzero bn vcm zero zerob vdd vss tgate2
+xsncm bn vcm p1s1 p1s1b vdd vss tgate2
+xsnw2 bn w2n p1s2 p1s2b vdd vss tgate2
 xcda1 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda2 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcda3 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -352,14 +416,10 @@ xcdb1 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb2 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb3 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcdb4 dummytop dummyb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xsdarefp1 dummya refp zero zerob vdd vss tgate
-xsdarefp2 dummya refp zero zerob vdd vss tgate
-xsdacm1 dummya vcm zerob zero vdd vss tgate
-xsdacm2 dummya vcm zerob zero vdd vss tgate
-xsdbrefn1 dummyb refn zero zerob vdd vss tgate
-xsdbrefn2 dummyb refn zero zerob vdd vss tgate
-xsdbcm1 dummyb vcm zerob zero vdd vss tgate
-xsdbcm2 dummyb vcm zerob zero vdd vss tgate
+xsdarefp dummya refp zero zerob vdd vss tgate2
+xsdacm dummya vcm zerob zero vdd vss tgate2
+xsdbrefn dummyb refn zero zerob vdd vss tgate2
+xsdbcm dummyb vcm zerob zero vdd vss tgate2
 xsdtop dummytop vcm p1 p1b vdd vss tgate
 cw_platep platep vss 10f
 cw_platen platen vss 10f
@@ -374,3 +434,15 @@ cw_upb upb vss 5f
 cw_down down vss 5f
 cw_downb downb vss 5f
 .ends dac
+
+* tgate2
+.subckt tgate2 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends tgate2
+
+* tgate4
+.subckt tgate4 a b c cb vdd vss
+xmn a c b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp a cb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends tgate4

@@ -1,25 +1,25 @@
-* run at tt, 1.8 V, 27 C
+* run at ff, 1.9 V, 85 C, res low, cap low
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
 .option seed=1 
-.temp 27
-.param vdd=1.8
+.temp 85
+.param vdd=1.9
 .param vrefp=1.35
 .param vrefn=0.45
 .param ibias=5e-06
@@ -48,32 +48,15 @@ xcs1p2 topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs1n1 topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs1n2 topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdac vdd vss refp refn vcm w2p w2n dh dl p1 p1b p1s1 p1s1b p1s2 p1s2b p2 p2b topp topn dac
-xsip1 inp botp p1s1 p1s1b vdd vss tgate
-xsip2 inp botp p1s1 p1s1b vdd vss tgate
-xsin1 inn botn p1s1 p1s1b vdd vss tgate
-xsin2 inn botn p1s1 p1s1b vdd vss tgate
-xswp1 w2p botp p1s2 p1s2b vdd vss tgate
-xswp2 w2p botp p1s2 p1s2b vdd vss tgate
-xswn1 w2n botn p1s2 p1s2b vdd vss tgate
-xswn2 w2n botn p1s2 p1s2b vdd vss tgate
-xsb1 botp botn p2 p2b vdd vss tgate
-xsb2 botp botn p2 p2b vdd vss tgate
-xstp1 topp vcmi p1a p1ab vdd vss tgate
-xstp2 topp vcmi p1a p1ab vdd vss tgate
-xstp3 topp vcmi p1a p1ab vdd vss tgate
-xstp4 topp vcmi p1a p1ab vdd vss tgate
-xstn1 topn vcmi p1a p1ab vdd vss tgate
-xstn2 topn vcmi p1a p1ab vdd vss tgate
-xstn3 topn vcmi p1a p1ab vdd vss tgate
-xstn4 topn vcmi p1a p1ab vdd vss tgate
-xsgp1 topp sumn p2a p2ab vdd vss tgate
-xsgp2 topp sumn p2a p2ab vdd vss tgate
-xsgp3 topp sumn p2a p2ab vdd vss tgate
-xsgp4 topp sumn p2a p2ab vdd vss tgate
-xsgn1 topn sump p2a p2ab vdd vss tgate
-xsgn2 topn sump p2a p2ab vdd vss tgate
-xsgn3 topn sump p2a p2ab vdd vss tgate
-xsgn4 topn sump p2a p2ab vdd vss tgate
+xsip inp botp p1s1 p1s1b vdd vss tgate2
+xsin inn botn p1s1 p1s1b vdd vss tgate2
+xswp w2p botp p1s2 p1s2b vdd vss tgate2
+xswn w2n botn p1s2 p1s2b vdd vss tgate2
+xsb botp botn p2 p2b vdd vss tgate2
+xstp topp vcmi p1a p1ab vdd vss tgate4
+xstn topn vcmi p1a p1ab vdd vss tgate4
+xsgp topp sumn p2a p2ab vdd vss tgate4
+xsgn topn sump p2a p2ab vdd vss tgate4
 xsrp sump w1n rst1 rst1b vdd vss tgate
 xsrn sumn w1p rst1 rst1b vdd vss tgate
 xspp sump vcmi pre preb vdd vss tgate
@@ -201,7 +184,7 @@ rpre pre_drv pre_next 1k
 aread [d_ready d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10 d_c11 d_c12 d_c13 d_c14 d_c15 d_c16 d_c17]  [ready c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17] dac_out
 .model adc_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1.5n fall_delay=1.5n
 .model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=5f t_rise=300p t_fall=300p
-.model ctrl d_cosim simulation="ivlng" sim_args=["./cosim8303"]
+.model ctrl d_cosim simulation="ivlng" sim_args=["./cosim7639"]
 .save v(vdd) v(xmod.rst2) v(ready) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 .save v(c12) v(c13) v(c14) v(c15) v(c16) v(c17)
 .control
@@ -228,7 +211,7 @@ let error_codes = code - ideal
 echo "code = $&code"
 echo "error_codes = $&error_codes"
 .endc
-.param vdd=1.8
+.param vdd=1.9
 .param vrefp=1.35
 .param vrefn=0.45
 .param ibias=5e-06

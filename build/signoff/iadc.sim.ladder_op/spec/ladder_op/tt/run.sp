@@ -1,25 +1,25 @@
-* run at ff, 1.9 V, 85 C, res low, cap low
+* run at tt, 1.8 V, 27 C
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1 reltol=1e-4
-.temp 85
-.param vdd=1.9
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
 .param vrefp=1.35
 .param vrefn=0.45
 .param ibias=5e-06
@@ -141,7 +141,7 @@ echo "shift_vcm_mv = $&shift_vcm_mv"
 echo "shift_vcmi_mv = $&shift_vcmi_mv"
 echo "shift_threshold_mv = $&shift_th_mv"
 .endc
-.param vdd=1.9
+.param vdd=1.8
 .param vrefp=1.35
 .param vrefn=0.45
 .param ibias=5e-06

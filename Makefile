@@ -3,7 +3,7 @@ CORNER ?= tt
 VVP := build/rtl/iadc_ctrl.vvp
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all rtl convert unit signoff test clean
+.PHONY: all setup rtl convert unit signoff test clean
 
 all: rtl
 
@@ -17,7 +17,10 @@ $(VVP): $(RTL)
 convert: rtl
 	signoff sim signoff/iadc.toml convert --corner $(CORNER)
 
-unit: rtl
+setup:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

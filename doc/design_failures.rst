@@ -81,3 +81,17 @@ The first conversion took 16 min on one thread. A time step of 2 ns given to tra
 largest step, and reltol = 1e-4 doubled the points at each clock edge. The benches give tran a 20 ns
 step and keep the default tolerances. One conversion now takes about 12 min at tt, three times the
 plan's budget.
+
+Ladder taps at wake-up
+----------------------
+The first phase after power-down pulled VCM from 0.9 V to 0.63 V, because the plates left floating
+in power-down return their charge to the ladder taps, and the 45 kohm tap of a 5 uA string took
+several microseconds to recover. The string now carries 20 uA (11 kohm at VCM). The start-up row is
+still missed, so the floating plates are the next fix.
+
+Drift of the held residue
+-------------------------
+W2' drifted by 21.6 mV over step 2 at tt. The second integrator's sampling caps floated in the hold,
+so their bottom plates followed W1' through the leakage of the off switches and the top plates
+carried it into the held summing nodes. The top plates now return to VCMI in every phi1, but the
+drift is still 23 to 95 mV, so the leakage path is not found yet.

@@ -91,7 +91,7 @@ still missed, so the floating plates are the next fix.
 
 Drift of the held residue
 -------------------------
-W2' drifted by 21.6 mV over step 2 at tt. The second integrator's sampling caps floated in the hold,
-so their bottom plates followed W1' through the leakage of the off switches and the top plates
-carried it into the held summing nodes. The top plates now return to VCMI in every phi1, but the
-drift is still 23 to 95 mV, so the leakage path is not found yet.
+W2' drifted by 21.6 mV over step 2 at tt, and by almost nothing at zero input. Floating sampling
+caps leaking W1' into the held summing nodes were suspected, so the top plates now return to VCMI in
+every phi1. The next run still showed 23 to 95 mV, so that was not the cause, and the drift stays
+open in signoff/pending.

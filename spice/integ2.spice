@@ -40,8 +40,8 @@ xcs2n8 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xsbp w1p botp p1h p1hb vdd vss tgate
 xsbn w1n botn p1h p1hb vdd vss tgate
 xsbb botp botn p2h p2hb vdd vss tgate
-* the top plates go back to vcmi in every phi1, hold included: left floating, they followed the
-* bottom plates' leakage towards w1' and leaked it into the held summing nodes (21 mV over step 2)
+* the top plates go back to vcmi in every phi1, hold included, so that they never float far
+* from the held summing nodes
 xstp topp vcmi p1a p1ab vdd vss tgate
 xstn topn vcmi p1a p1ab vdd vss tgate
 xsgp topp sumn p2h p2hb vdd vss tgate

@@ -95,3 +95,18 @@ W2' drifted by 21.6 mV over step 2 at tt, and by almost nothing at zero input. F
 caps leaking W1' into the held summing nodes were suspected, so the top plates now return to VCMI in
 every phi1. The next run still showed 23 to 95 mV, so that was not the cause, and the drift stays
 open in signoff/pending.
+
+Bench failures
+--------------
+- The loop-gain benches first found no crossing: the common-mode servo that sets their operating
+  point had the wrong sign and drove the outputs to the rail. The servo now raises VCMREF when the
+  output common mode is high.
+- The first one-conversion run read no code, because the deck used v(vdd) without saving it. The
+  conversion benches save v(vdd).
+- The offset bench failed on ``meas ... find v(w1p,w1n)``, which ngspice does not take; it measures a
+  vector made with let.
+- Helper subcircuit parameters named ln and lp broke the phase generator's device lines, since ln is
+  ngspice's natural logarithm. They are named nlength and plength.
+- In the controller's Icarus bench, pd started high at its declaration and gave no edge, so the
+  reset never fired; the bench raises pd at 1 ns. This Icarus build's ``$isunknown`` reported known
+  concatenations as unknown, so the bench compares an XOR reduction with 1'bx.

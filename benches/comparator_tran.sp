@@ -11,7 +11,7 @@ crefp refp 0 100n
 crefn refn 0 100n
 
 * thresholds from the ladder through the quantizer's replica filter, 100 kohm and 600 fF
-xladder refp refn 0 vcm vcmi vcmref thp_tap thn_tap ladder
+xladder refp refn 0 vcm vcmi thp_tap thn_tap ladder
 xrthp thp_tap thp 0 sky130_fd_pr__res_high_po w=0.5 l=150
 xrthn thn_tap thn 0 sky130_fd_pr__res_high_po w=0.5 l=150
 xcthp thp 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1

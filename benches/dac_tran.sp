@@ -10,7 +10,7 @@ rrefp refp_source refp 100
 rrefn refn_source refn 100
 crefp refp 0 100n
 crefn refn 0 100n
-xladder refp refn 0 vcm vcmi vcmref thp thn ladder
+xladder refp refn 0 vcm vcmi thp thn ladder
 
 * ammeters into the dac's reference pins
 vmeterp refp refp_dac 0

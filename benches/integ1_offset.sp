@@ -31,7 +31,7 @@ rpre pre_src pre_next 1k
 rrst rst_src rst_next 1k
 vlow low 0 0
 
-xladder refp refn 0 vcm vcmi vcmref thp thn ladder
+xladder refp refn 0 vcm vcmi thp thn ladder
 xbias vdd 0 ibias pdo pdob vbn vbnc vbp vbpc bias
 xphases vdd 0 clk pd rst_next low low pre_next
 + p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b p1h p1hb p1ah p1ahb p2h p2hb

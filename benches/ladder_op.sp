@@ -9,7 +9,7 @@ crefp refp 0 100n
 crefn refn 0 100n
 vdd vdd 0 {vdd}
 
-xladder refp refn 0 vcm vcmi vcmref thp thn ladder
+xladder refp refn 0 vcm vcmi thp thn ladder
 
 * non-overlapping phases a (levels) and b (common mode), 1 MHz, 5 ns edges, 50 ohm
 vpa pa_source 0 pulse(0 {vdd} 1.52u 5n 5n 0.455u 1u)
@@ -66,7 +66,7 @@ rdrain drain_source drain 50
 
 .control
 set num_threads=1
-save vcm vcmi vcmref thp thn refp refn vrefp#branch
+save vcm vcmi thp thn refp refn vrefp#branch
 
 * tap voltages at rest
 op
@@ -74,7 +74,6 @@ let iref = -i(vrefp)
 let vtaps = v(refp) - v(refn)
 let ideal_vcm = v(refn) + 12/24*vtaps
 let ideal_vcmi = v(refn) + 14/24*vtaps
-let ideal_vcmref = v(refn) + 5/24*vtaps
 let ideal_thp = v(refn) + 13/24*vtaps
 let ideal_thn = v(refn) + 11/24*vtaps
 let vcm_op = v(vcm)
@@ -86,16 +85,14 @@ let iref_ua = 1e6*iref
 echo "iref_ua = $&iref_ua"
 echo "vcm = $&v(vcm)"
 echo "vcmi = $&v(vcmi)"
-echo "vcmref = $&v(vcmref)"
 echo "thp = $&v(thp)"
 echo "thn = $&v(thn)"
 echo "threshold_mv = $&th_mv"
-let errors = vector(5)
+let errors = vector(4)
 let errors[0] = abs(v(vcm) - ideal_vcm)
 let errors[1] = abs(v(vcmi) - ideal_vcmi)
-let errors[2] = abs(v(vcmref) - ideal_vcmref)
-let errors[3] = abs(v(thp) - ideal_thp)
-let errors[4] = abs(v(thn) - ideal_thn)
+let errors[2] = abs(v(thp) - ideal_thp)
+let errors[3] = abs(v(thn) - ideal_thn)
 let err_uv = 1e6*vecmax(errors)
 echo "tap_error_uv = $&err_uv"
 

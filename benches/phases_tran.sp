@@ -190,14 +190,19 @@ meas tran pre_warm avg v(pre) from=20.3u to=20.4u
 meas tran pre_conv avg v(pre) from=6.3u to=6.4u
 let mode_seen = (rst1_hold gt vu) & (rst1_step2 lt vl) & (rst2_reset gt vu) & (p1s2_step2 gt vu) & (p1h_hold lt vl) & (pre_warm gt vu) & (pre_conv lt vl)
 
-* power down: every phase and reset low, pre high
-meas tran pd_phase max f1 from=13.1u to=18.1u
+* power down: phase 1 with its early and step-1 members high so that every plate is tied, phase 2 and
+* resets low, pre high
+let g1 = v(p1)
+let g1 = g1 + (v(p1a) - g1)*(v(p1a) lt g1)
+let g1 = g1 + (v(p1s1) - g1)*(v(p1s1) lt g1)
+let g1 = g1 + (v(p1h) - g1)*(v(p1h) lt g1)
+meas tran pd_phase min g1 from=13.1u to=18.1u
 meas tran pd_phase2 max f2 from=13.1u to=18.1u
 meas tran pd_stb max v(stb) from=13.1u to=18.1u
 meas tran pd_rst1 max v(rst1) from=13.1u to=18.1u
 meas tran pd_rst2 max v(rst2) from=13.1u to=18.1u
 meas tran pd_pre min v(pre) from=13.1u to=18.1u
-let pd_state_ok = (pd_phase lt vl) & (pd_phase2 lt vl) & (pd_stb lt vl) & (pd_rst1 lt vl) & (pd_rst2 lt vl) & (pd_pre gt vu)
+let pd_state_ok = (pd_phase gt vu) & (pd_phase2 lt vl) & (pd_stb lt vl) & (pd_rst1 lt vl) & (pd_rst2 lt vl) & (pd_pre gt vu)
 
 * release from power-down: nothing before the next rising clk, then whole phases
 meas tran wake1_early max f1 from=2.36u to=3.1u

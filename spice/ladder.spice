@@ -1,4 +1,4 @@
-.subckt ladder refp refn vss vcm vcmi vcmref thp thn
+.subckt ladder refp refn vss vcm vcmi thp thn
 
 * string, 24 segments of about 6 squares with heads: 45 kohm, 20 uA from 0.9 V
 * the 11 kohm at vcm lets the tap recover in about 0.4 us from the charge that the floating
@@ -7,8 +7,8 @@ xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=4.58
-xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=4.58
-xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr5 tap4 tap5 vss sky130_fd_pr__res_high_po w=1 l=4.58
+xr6 tap5 tap6 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=4.58
 xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=4.58
@@ -76,15 +76,3 @@ xcthn3 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcthn4 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcthn5 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vcmref decoupling, 5.5 pF: common-mode feedback caps only
-xcvcmref1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmref2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmref3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wiring to the other blocks
-cw_vcm vcm vss 20f
-cw_vcmi vcmi vss 10f
-cw_thp thp vss 5f
-cw_thn thn vss 5f
-cw_vcmref vcmref vss 5f
-.ends

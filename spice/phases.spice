@@ -43,9 +43,11 @@ xck1sinv ck1sn ck1s vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum
 xn1 ck1s t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68 $ series pfets four times the nfet
 xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675 $ long channels set the early fall, about 4 ns
 xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675 $ long channels set the early fall, about 4 ns
-xp1nor n1 d1 p1n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68 $ series pfets four times the nfet
+* phase 1 and its early phase are held high in power-down, so that every sampling plate stays tied to
+* its phi1 source and no plate floats to a rail to dump its charge at the first phase after release
+xp1nor n1 d1 pdi p1n vdd vss phases_nor3 nwidth=0.42 pwidth=2.52 $ series pfets six times the nfet
 xp1inv p1n p1i vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ fans out to six gates
-xa1 n1 a1n vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum
+xa1 n1 pdi a1n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68 $ series pfets four times the nfet
 xa1inv a1n a1i vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum
 xgap1 p1i t1 m1 vdd vss phases_gap
 cw_p1i p1i vss 5f
@@ -139,6 +141,15 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
 xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
+.ends
+
+.subckt phases_nor3 a b c y vdd vss nwidth=0.42 pwidth=1.26
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
+xpa y a mida vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
+xpb mida b midb vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
+xpc midb c vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 .ends
 
 * gap delay: six long-channel stages, tap m after two of them

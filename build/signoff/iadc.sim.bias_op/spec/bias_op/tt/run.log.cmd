@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/iadc.sim.bias_op/spec/bias_op/tt && stdbuf -oL ngspice -b /work/main/build/signoff/iadc.sim.bias_op/spec/bias_op/tt/run.sp

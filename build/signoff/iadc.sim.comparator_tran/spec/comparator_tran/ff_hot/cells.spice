@@ -1,112 +1,0 @@
-* The cells of bench comparator_tran
-* ladder
-.subckt ladder refp refn vss vcm vcmi vcmref thp thn
-xr1 refn tap1 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr5 tap4 vcmref vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr6 vcmref tap6 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr11 tap10 thn vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr12 thn vcm vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr13 vcm thp vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr14 thp vcmi vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr15 vcmi tap15 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr16 tap15 tap16 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr17 tap16 tap17 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr18 tap17 tap18 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1 l=21.9
-xr24 tap23 refp vss sky130_fd_pr__res_high_po w=1 l=21.9
-xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm18 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm19 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm20 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi4 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi5 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi6 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi7 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi8 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi9 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmi10 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthp1 thp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthp2 thp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthp3 thp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthp4 thp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthp5 thp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthn1 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthn2 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthn3 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthn4 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcthn5 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmref1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmref2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcmref3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_vcm vcm vss 20f
-cw_vcmi vcmi vss 10f
-cw_thp thp vss 5f
-cw_thn thn vss 5f
-cw_vcmref vcmref vss 5f
-.ends ladder
-
-* comparator
-.subckt comparator vdd vss inp inn thp thn ck q qb
-xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xckip cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckin cki ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail tail cki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthn left thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthp right thp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl outl outr left vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr outr outl right vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpl outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpr outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprol outl cki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpror outr cki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpril left cki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprir right cki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsetp set outl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsetn set outl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xresetp reset outr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetn reset outr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xqp1 qtop reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqp2 q qb qtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqn1 q reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn2 q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqbp1 qbtop set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqbp2 qb q qbtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqbn1 qb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqbn2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_outl outl vss 2f
-cw_outr outr vss 2f
-cw_cki cki vss 3f
-.ends comparator

@@ -1,176 +1,0 @@
-* phases
-.subckt phases_inv a y vdd vss nwidth=0.42 pwidth=0.84 nlength=0.15 plength=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l={nlength} ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l={plength} ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-.ends phases_inv
-
-.subckt phases_nor2 a b y vdd vss nwidth=0.42 pwidth=0.84
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-.ends phases_nor2
-
-.subckt phases_nand2 a b y vdd vss nwidth=0.42 pwidth=0.42
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-.ends phases_nand2
-
-.subckt phases_gap a y m vdd vss
-xs1 a s1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-xs2 s1 m vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-xs3 m s3 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-xs4 s3 s4 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-xs5 s4 s5 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-xs6 s5 y vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3 plength=1.5
-.ends phases_gap
-
-.subckt phases_dff d ck ckb q vdd vss
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi m mb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl q vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends phases_dff
-
-.subckt phases_dffr d ck ckb r rb q vdd vss
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi m rb mb vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl r q vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends phases_dffr
-
-.subckt phases_dffs d ck ckb set setb q vdd vss
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi m set mb vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl setb q vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends phases_dffs
-
-.subckt phases_out an a y yb vdd vss
-xy an y vdd vss phases_inv nwidth=1 pwidth=2.5
-xyb a yb vdd vss phases_inv nwidth=1 pwidth=2.5
-.ends phases_out
-
-.subckt phases_outn an y yb vdd vss
-xa an a vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xo an a y yb vdd vss phases_out
-.ends phases_outn
-
-.subckt phases_outp a y yb vdd vss
-xan a an vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xo an a y yb vdd vss phases_out
-.ends phases_outp
-
-.subckt phases vdd vss clk pd rst_next hold_next step2_next pre_next p1 p1b p1a p1ab p2 p2b p2a p2ab p1s1 p1s1b p1s2 p1s2b p1h p1hb p1ah p1ahb p2h p2hb rst1 rst1b rst2 rst2b pre preb pdo pdob stb
-xpdinv pd pdbi vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xpdbuf pdbi pdi vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xg1 pd clk g1 vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xen1 pd en1b en1 vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xen1b g1 en1 en1b vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xen1d1 en1 en1e vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.5 plength=1.75
-xen1d2 en1e en1d vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.5 plength=1.75
-xg2 en1d clk g2 vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xen2 g2 en2b en2 vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xen2b pdbi en2 en2b vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xen2d1 en2b en2e vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.5 plength=1.75
-xen2d2 en2e en2bd vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.5 plength=1.75
-xck1 en2 clk ck1b vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xck2 en2bd clk ck2 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xck2inv ck2 ck2b vdd vss phases_inv nwidth=0.42 pwidth=0.84
-cw_clk clk vss 3f
-cw_ck1b ck1b vss 3f
-cw_ck2b ck2b vss 3f
-xhold1 ck1b hold1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
-xhold2 hold1 hold2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
-xhold3 hold2 hold3 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
-xhold4 hold3 hold4 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3
-xck1s ck1b hold4 ck1sn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xck1sinv ck1sn ck1s vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xn1 ck1s t2 n1 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe1 n1 e1a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
-xe1b e1a d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
-xp1nor n1 d1 p1n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xp1inv p1n p1i vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xa1 n1 a1n vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xa1inv a1n a1i vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xgap1 p1i t1 m1 vdd vss phases_gap
-cw_p1i p1i vss 5f
-cw_a1i a1i vss 3f
-xn2 ck2b t1 n2 vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xe2 n2 e2a vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
-xe2b e2a d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=3.35 plength=1.675
-xp2nor n2 d2 p2n vdd vss phases_nor2 nwidth=0.42 pwidth=1.68
-xp2inv p2n p2i vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xa2 n2 a2n vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xa2inv a2n a2i vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xgap2 p2i t2 m2 vdd vss phases_gap
-cw_p2i p2i vss 5f
-cw_a2i a2i vss 3f
-xcka ck1b cka vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xckab cka ckab vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xcap_rst rst_next cka ckab rsta vdd vss phases_dff
-xcap_hold hold_next cka ckab holda vdd vss phases_dff
-xcap_step2 step2_next cka ckab step2a vdd vss phases_dff
-xcap_pre pre_next cka ckab prea vdd vss phases_dff
-cw_cka cka vss 3f
-cw_ckab ckab vss 3f
-xckm m2 ckmb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xckmb ckmb ckm vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xmode_rst rsta ckmb ckm pdi pdbi rstq vdd vss phases_dffr
-xmode_hold holda ckmb ckm pdi pdbi holdq vdd vss phases_dffr
-xmode_step2 step2a ckmb ckm pdi pdbi step2q vdd vss phases_dffr
-xmode_pre prea ckmb ckm pdi pdbi preq vdd vss phases_dffs
-cw_ckm ckm vss 3f
-cw_ckmb ckmb vss 3f
-xrstinv rstq rstqb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xholdinv holdq holdqb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xstep2inv step2q step2qb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xtransfer holdq step2qb transfern vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xrst1 rstqb transfern rst1i vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xp1s1 p1i step2qb p1s1n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xp1s2 p1i step2q p1s2n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xp1h p1i holdqb p1hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xp1ah a1i holdqb p1ahn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xp2h p2i holdqb p2hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84
-xstbinv ck2 stbn vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xstbout stbn stb vdd vss phases_inv nwidth=1 pwidth=2.5
-xo_p1 p1n p1i p1 p1b vdd vss phases_out
-xo_p1a a1n a1i p1a p1ab vdd vss phases_out
-xo_p2 p2n p2i p2 p2b vdd vss phases_out
-xo_p2a a2n a2i p2a p2ab vdd vss phases_out
-xo_p1s1 p1s1n p1s1 p1s1b vdd vss phases_outn
-xo_p1s2 p1s2n p1s2 p1s2b vdd vss phases_outn
-xo_p1h p1hn p1h p1hb vdd vss phases_outn
-xo_p1ah p1ahn p1ah p1ahb vdd vss phases_outn
-xo_p2h p2hn p2h p2hb vdd vss phases_outn
-xo_rst1 rst1i rst1 rst1b vdd vss phases_outp
-xo_rst2 rstq rst2 rst2b vdd vss phases_outp
-xo_pre preq pre preb vdd vss phases_outp
-xo_pd pdbi pdi pdo pdob vdd vss phases_out
-.ends phases

@@ -1,155 +1,0 @@
-* run at ff, 1.9 V, 85 C, res low, cap low
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1 reltol=1e-4
-.temp 85
-.param vdd=1.9
-.param vrefp=1.35
-.param vrefn=0.45
-.param ibias=5e-06
-.include cells.spice
-vdd vdd 0 {vdd}
-vrefp refp_source 0 {vrefp}
-vrefn refn_source 0 {vrefn}
-rrefp refp_source refp 100
-rrefn refn_source refn 100
-crefp refp 0 100n
-crefn refn 0 100n
-xladder refp refn 0 vcm vcmi vcmref thp thn ladder
-bindex index 0 v = floor((time + 0.3u)/1u) - 2
-bsegment segment 0 v = v(index) < 0 ? -1 : floor(v(index)/12)
-bsign sign 0 v = (v(segment) - 2*floor(v(segment)/2)) < 0.5 ? 1 : -1
-by y 0 v = v(index) < 0 ? 0 : v(sign)*(0.41 + 0.02*(v(index) - 12*v(segment)))
-bu ud 0 v = v(segment) > -0.5 && v(segment) < 1.5 ? 1.8*v(y) : (v(segment) > 7.5 ? -0.9*v(sign) : 0)
-bw1 w1d 0 v = v(segment) > 1.5 && v(segment) < 3.5 ? 0.45*v(y)/2 : (v(segment) > 5.5 && v(segment) < 7.5 ? 0.45*v(y) : 0)
-bw2 w2d 0 v = (v(segment) > 3.5 && v(segment) < 5.5) || v(segment) > 7.5 ? 0.6*v(y) : 0
-binp inp_source 0 v = 0.9 + 0.5*v(ud)
-binn inn_source 0 v = 0.9 - 0.5*v(ud)
-bw1p w1p_source 0 v = 0.9 + 0.5*v(w1d)
-bw1n w1n_source 0 v = 0.9 - 0.5*v(w1d)
-bw2p w2p_source 0 v = 0.9 + 0.5*v(w2d)
-bw2n w2n_source 0 v = 0.9 - 0.5*v(w2d)
-rinp inp_source inp 1k
-rinn inn_source inn 1k
-rw1p w1p_source w1p 300
-rw1n w1n_source w1n 300
-rw2p w2p_source w2p 300
-rw2n w2n_source w2n 300
-cinp inp 0 1p
-cinn inn 0 1p
-cw1p w1p 0 1p
-cw1n w1n 0 1p
-cw2p w2p 0 1p
-cw2n w2n 0 1p
-vp1 p1_source 0 pulse(0 {vdd} 10n 5n 5n 470n 1u)
-vp2 p2_source 0 pulse(0 {vdd} 500n 5n 5n 470n 1u)
-vstb stb_source 0 pulse(0 {vdd} 455n 5n 5n 510n 1u)
-bp1s1 p1s1_source 0 v = v(segment) < 5.5 ? v(p1_source) : 0
-bp1s2 p1s2_source 0 v = v(segment) > 5.5 ? v(p1_source) : 0
-bp1s1b p1s1b_source 0 v = {vdd} - v(p1s1_source)
-bp1s2b p1s2b_source 0 v = {vdd} - v(p1s2_source)
-bp2b p2b_source 0 v = {vdd} - v(p2_source)
-rp1s1 p1s1_source p1s1 50
-rp1s1b p1s1b_source p1s1b 50
-rp1s2 p1s2_source p1s2 50
-rp1s2b p1s2b_source p1s2b 50
-rp2 p2_source p2 50
-rp2b p2b_source p2b 50
-rstb stb_source stb 50
-xquantizer vdd 0 inp inn w1p w1n w2p w2n vcm thp thn p1s1 p1s1b p1s2 p1s2b p2 p2b stb dh dl quantizer
-xcdh dh 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcdl dl 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-.control
-set num_threads=1
-save dh dl y vdd
-tran 1n 122u
-let half = 0.5*v(vdd)[0]
-let thresholds = vector(10)
-let wrong = 0
-let segment = 0
-while segment lt 10
-let first = 99
-let clock = 0
-while clock lt 12
-let ts = (12*segment + clock + 2)*1e-6 + 0.95e-6
-set ts = "$&ts"
-meas tran vdh find v(dh) at=$ts
-meas tran vdl find v(dl) at=$ts
-let high = vdh gt half
-let low = vdl gt half
-let positive = (segment - 2*floor(segment/2)) lt 0.5
-if positive
-let hit = high
-let other = low
-else
-let hit = low
-let other = high
-end
-if other
-let wrong = wrong + 1
-end
-if (hit & (first gt 98))
-let first = clock
-end
-if ((first lt 98) & (hit lt 0.5))
-let wrong = wrong + 1
-end
-let clock = clock + 1
-end
-let magnitude = 0.4 + 0.02*first
-if positive
-let thresholds[segment] = magnitude
-else
-let thresholds[segment] = -magnitude
-end
-let segment = segment + 1
-end
-let th_step1_u_pos = thresholds[0]
-echo "th_step1_u_pos = $&th_step1_u_pos"
-let th_step1_u_neg = thresholds[1]
-echo "th_step1_u_neg = $&th_step1_u_neg"
-let th_step1_w1_pos = thresholds[2]
-echo "th_step1_w1_pos = $&th_step1_w1_pos"
-let th_step1_w1_neg = thresholds[3]
-echo "th_step1_w1_neg = $&th_step1_w1_neg"
-let th_step1_w2_pos = thresholds[4]
-echo "th_step1_w2_pos = $&th_step1_w2_pos"
-let th_step1_w2_neg = thresholds[5]
-echo "th_step1_w2_neg = $&th_step1_w2_neg"
-let th_step2_w1_pos = thresholds[6]
-echo "th_step2_w1_pos = $&th_step2_w1_pos"
-let th_step2_w1_neg = thresholds[7]
-echo "th_step2_w1_neg = $&th_step2_w1_neg"
-let th_step2_x_pos = thresholds[8]
-echo "th_step2_x_pos = $&th_step2_x_pos"
-let th_step2_x_neg = thresholds[9]
-echo "th_step2_x_neg = $&th_step2_x_neg"
-echo "wrong_decisions = $&wrong"
-.endc
-.param vdd=1.9
-.param vrefp=1.35
-.param vrefn=0.45
-.param ibias=5e-06
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.param signoff_spare0=0 signoff_spare1=0 signoff_spare2=0 signoff_spare3=0 signoff_spare4=0 signoff_spare5=0 signoff_spare6=0 signoff_spare7=0 signoff_spare8=0 signoff_spare9=0 signoff_spare10=0 signoff_spare11=0 signoff_spare12=0 signoff_spare13=0 signoff_spare14=0 signoff_spare15=0 signoff_spare16=0 signoff_spare17=0 signoff_spare18=0 signoff_spare19=0 signoff_spare20=0 signoff_spare21=0 signoff_spare22=0 signoff_spare23=0 signoff_spare24=0 signoff_spare25=0 signoff_spare26=0 signoff_spare27=0 signoff_spare28=0 signoff_spare29=0 signoff_spare30=0 signoff_spare31=0 signoff_spare32=0 signoff_spare33=0 signoff_spare34=0 signoff_spare35=0 signoff_spare36=0 signoff_spare37=0 signoff_spare38=0 signoff_spare39=0 signoff_spare40=0 signoff_spare41=0 signoff_spare42=0 signoff_spare43=0 signoff_spare44=0 signoff_spare45=0 signoff_spare46=0 signoff_spare47=0 signoff_spare48=0 signoff_spare49=0 signoff_spare50=0 signoff_spare51=0 signoff_spare52=0 signoff_spare53=0 signoff_spare54=0 signoff_spare55=0 signoff_spare56=0 signoff_spare57=0 signoff_spare58=0 signoff_spare59=0 signoff_spare60=0 signoff_spare61=0 signoff_spare62=0 signoff_spare63=0 signoff_spare64=0 signoff_spare65=0 signoff_spare66=0 signoff_spare67=0 signoff_spare68=0 signoff_spare69=0 signoff_spare70=0 signoff_spare71=0 signoff_spare72=0 signoff_spare73=0 signoff_spare74=0 signoff_spare75=0 signoff_spare76=0 signoff_spare77=0 signoff_spare78=0 signoff_spare79=0 signoff_spare80=0 signoff_spare81=0 signoff_spare82=0 signoff_spare83=0 signoff_spare84=0 signoff_spare85=0 signoff_spare86=0 signoff_spare87=0 signoff_spare88=0 signoff_spare89=0 signoff_spare90=0 signoff_spare91=0 signoff_spare92=0 signoff_spare93=0 signoff_spare94=0 signoff_spare95=0 signoff_spare96=0 signoff_spare97=0 signoff_spare98=0 signoff_spare99=0
-.end

@@ -76,3 +76,9 @@ xcthn3 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcthn4 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcthn5 thn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* wiring to the other blocks
+cw_vcm vcm vss 20f
+cw_vcmi vcmi vss 10f
+cw_thp thp vss 5f
+cw_thn thn vss 5f
+.ends

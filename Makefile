@@ -1,17 +1,35 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 VVP := build/rtl/iadc_ctrl.vvp
 RTL := $(sort $(wildcard rtl/*.sv))
+GDS := build/gds/integ1.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl convert unit signoff test clean
+.PHONY: all setup rtl layout png convert unit signoff test clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s iadc_ctrl -o $@ $(RTL)
+
+layout: $(GDS)
+
+# magic exits 0 after a script error, so the GDS itself is the proof of a finished run
+$(GDS): layout/integ1.tcl
+	rm -f $@
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl </dev/null >build/gds/integ1.log 2>&1; \
+	status=$$?; test $$status -eq 0 -a -s $@ \
+		|| { grep -i '^layout:\|error' build/gds/integ1.log; rm -f $@; exit 1; }
+
+png: doc/integ1_layout.png
+
+doc/integ1_layout.png: $(GDS) layout/png.py
+	$(PYTHON_EXE) layout/png.py $(GDS) $@
 
 # one conversion at +0.3 V, the first after power-down release
 convert: rtl
@@ -23,8 +41,11 @@ setup:
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run signoff/iadc.toml
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/integ1.toml || status=1; \
+	signoff run signoff/iadc.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 

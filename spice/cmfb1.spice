@@ -30,10 +30,4 @@ xptn topn vcm pre preb vdd vss tgate
 xpbp botp vcmref pre preb vdd vss tgate
 xpbn botn vcmref pre preb vdd vss tgate
 
-* wire loads
-cw_cmc cmc vss 8f
-cw_topp topp vss 2f
-cw_topn topn vss 2f
-cw_botp botp vss 2f
-cw_botn botn vss 2f
 .ends

@@ -58,17 +58,16 @@ xsnzero bn vcm zero zerob vdd vss tgate2
 xsncm bn vcm p1s1 p1s1b vdd vss tgate2
 xsnw2 bn w2n p1s2 p1s2b vdd vss tgate2
 
-* plates equalized in the gap after each phase
-* In step 2 the plates leave refp or refn and meet the held residue at the next phi1; joined first,
-* they arrive at the common mode and kick w2' by its own sampling charge only. eq rises through long
-* pfets a few ns after both phases fall, so it never joins refp to refn, and falls as soon as either rises.
-xeqp1 eqmid p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow rise, about 2 ns at tt
-xeqp2 eq p2 eqmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow rise, about 2 ns at tt
-xeqn1 eq p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast fall on either phase
-xeqn2 eq p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast fall on either phase
+* plates joined at the start of phi1, while the top plates return to vcmi and before the residue
+* switches close; in step 2 they then meet w2' from the common mode, so the levels of phi2 never reach
+* the held residue. In step 1 the join lasts the whole of phi1, beside the switches to vcm.
+xeqp1 eqm p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pfets twice the nfets
+xeqp2 eq p1s2 eqm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pfets twice the nfets
+xeqn1 eq p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 15 fF nfet gate of the switch
+xeqn2 eq p1s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the join as soon as the residue switches close
 xeqinvp eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the 50 fF pfet gate of the switch
 xeqinvn eqb eq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 50 fF pfet gate of the switch
-xseq bp bn eq eqb vdd vss tgate4  $ 2 pF in series settle in about 2 ns at ss cold
+xseq bp bn eq eqb vdd vss tgate4  $ 2 pF in series settle in a few ns at ss cold
 
 * dummy pair, equal to the feedback caps, top plates joined
 xcda1 dummytop dummya sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, matches the feedback cap
@@ -87,19 +86,4 @@ xsdbrefn dummyb refn zero zerob vdd vss tgate2
 xsdbcm dummyb vcm zerob zero vdd vss tgate2
 xsdtop dummytop vcm p1 p1b vdd vss tgate
 
-* wiring
-cw_platep platep vss 10f
-cw_platen platen vss 10f
-cw_bp bp vss 10f
-cw_bn bn vss 10f
-cw_dummya dummya vss 10f
-cw_dummyb dummyb vss 10f
-cw_zero zero vss 10f
-cw_zerob zerob vss 10f
-cw_eq eq vss 5f
-cw_eqb eqb vss 5f
-cw_up up vss 5f
-cw_upb upb vss 5f
-cw_down down vss 5f
-cw_downb downb vss 5f
 .ends

@@ -56,15 +56,4 @@ xsrn sumn w1p rst1 rst1b vdd vss tgate
 xspp sump vcmi pre preb vdd vss tgate
 xspn sumn vcmi pre preb vdd vss tgate
 
-* wire loads and mim bottom-plate parasitics (about 5% of the plate on the bottom side)
-cw_botp botp vss 110f
-cw_botn botn vss 110f
-cw_topp topp vss 40f
-cw_topn topn vss 40f
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_w1p w1p vss 420f
-cw_w1n w1n vss 420f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
 .ends

@@ -65,11 +65,4 @@ xncasn5 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 xncasn6 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=8.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ low-vt so cmc near 0.64 V carries the branch current, large for matching
 
-* wire loads
-cw_tail tail vss 5f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_cmc cmc vss 5f
 .ends

@@ -10,14 +10,14 @@ import conv_post  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def conversion(input_v, code, release=10.0, reset=13.7, settled=12.0, w1=0.2, w2_drift=0.1, w2_peak=0.4):
-    return (f"conversion {input_v} {code} 1 {release} {reset} {settled} "
-            f"{w1} {w1} {w2_drift} {w2_peak}\n")
+def conversion(input_v, code, start=3.7, margin=1.7, w1=0.2, w2_drift=0.1, w2_peak=0.4, idd=95.0, idd_pd=0.2):
+    return (f"conversion {input_v} {code} 1 {start} {margin} 2.0 3 "
+            f"{w1} {w1} {w2_drift} {w2_peak} {idd} {idd_pd}\n")
 
 
-def write(tmp_path, lines, supply="supply 95.0 0.2\n"):
+def write(tmp_path, lines):
     path = tmp_path / "conv_record.txt"
-    path.write_text("".join(lines) + supply)
+    path.write_text("".join(lines))
     return path
 
 
@@ -27,7 +27,7 @@ def ideal_lines():
 
 
 def test_ideal_codes_give_no_bow_and_half_a_code_of_error(tmp_path):
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, ideal_lines())))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, ideal_lines())))
     assert result["bow_pct_fs"] == 0
     # 0.36 mV is 12.9 codes, so the ideal code 13 is 0.098 codes off
     assert result["error_pct_fs"] == pytest.approx(100 * 0.0975 / 64512, rel=1e-2)
@@ -36,7 +36,7 @@ def test_ideal_codes_give_no_bow_and_half_a_code_of_error(tmp_path):
 
 def test_bow_is_the_third_against_the_midpoint(tmp_path):
     lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 10, 0.3: 10752 + 40, 0.6: 21504}.items()]
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     # midpoint of 10 and 21504 is 10757; 10792 is 35 codes above it
     assert result["bow_pct_fs"] == pytest.approx(100 * 35 / 64512)
     assert result["error_pct_fs"] == pytest.approx(100 * 40 / 64512)
@@ -44,27 +44,38 @@ def test_bow_is_the_third_against_the_midpoint(tmp_path):
 
 def test_a_swapped_sign_is_a_full_error(tmp_path):
     lines = [conversion(v, -c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752, 0.6: 21504}.items()]
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     assert result["error_pct_fs"] == pytest.approx(100 * 43008 / 64512)
 
 
 def test_a_code_off_by_a_factor_of_two_shows_in_the_error(tmp_path):
     lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752, 0.6: 43008}.items()]
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     assert result["error_pct_fs"] == pytest.approx(100 * 21504 / 64512)
     assert result["bow_pct_fs"] == pytest.approx(100 * 10752 / 64512)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_start_and_margin_are_picked_in_either_order(tmp_path, order):
-    pairs = [(13.7, 12.0), (14.2, 13.9)]
+    pairs = [(3.7, 1.7), (4.2, 0.3)]
     first, second = (pairs[i] for i in order)
-    lines = [conversion(-0.6, -21504, reset=first[0], settled=first[1]),
+    lines = [conversion(-0.6, -21504, start=first[0], margin=first[1]),
              conversion(0.0, 0), conversion(0.3, 10752),
-             conversion(0.6, 21504, reset=second[0], settled=second[1])]
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+             conversion(0.6, 21504, start=second[0], margin=second[1])]
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     assert result["start_us"] == pytest.approx(4.2)
     assert result["settle_margin_us"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_supply_currents_are_picked_in_either_order(tmp_path, order):
+    pairs = [(95.0, 0.2), (101.0, 0.4)]
+    first, second = (pairs[i] for i in order)
+    lines = [conversion(-0.6, -21504, idd=first[0], idd_pd=first[1]), conversion(0.0, 0),
+             conversion(0.3, 10752), conversion(0.6, 21504, idd=second[0], idd_pd=second[1])]
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    assert result["idd_active_ua"] == pytest.approx(101.0)
+    assert result["idd_pd_ua"] == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("order", [(0.9, 0.2), (0.2, 0.9)])
@@ -72,22 +83,29 @@ def test_worst_sequence_figures_are_picked_in_either_order(tmp_path, order):
     lines = [conversion(-0.6, -21504, w2_peak=order[0], w2_drift=order[1]),
              conversion(0.0, 0), conversion(0.3, 10752),
              conversion(0.6, 21504, w2_peak=order[1], w2_drift=order[0])]
-    result = conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     assert result["w2_peak_v"] == 0.9
     assert result["w2_drift_mv"] == 0.9
 
 
 def test_a_conversion_without_ready_fails(tmp_path):
     lines = ideal_lines()
-    lines[1] = lines[1].replace(" 1 10.0", " 0 10.0")
+    lines[1] = lines[1].replace(" 1 3.7", " 0 3.7")
     with pytest.raises(conv_post.RecordError):
-        conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+        conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
 
 
 def test_a_missing_bow_point_fails(tmp_path):
-    lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 0, 0.6: 21504}.items()]
+    lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752}.items()]
     with pytest.raises(conv_post.RecordError):
-        conv_post.figures(*conv_post.read_record(write(tmp_path, lines)))
+        conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+
+
+def test_a_range_record_has_no_bow_but_its_residue(tmp_path):
+    lines = [conversion(v, c) for v, c in {-0.8: -28672, 0.0: 2, 0.00036: 15, 0.8: 28672}.items()]
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    assert "bow_pct_fs" not in result
+    assert result["residue_codes"] == 13
 
 
 def test_the_garbled_record_fails():
@@ -104,7 +122,13 @@ def test_a_missing_record_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_a_record_without_supply_fails(tmp_path):
-    path = write(tmp_path, ideal_lines(), supply="")
+def test_an_empty_record_fails(tmp_path):
     with pytest.raises(conv_post.RecordError):
-        conv_post.read_record(path)
+        conv_post.read_record(write(tmp_path, []))
+
+
+def test_a_line_with_a_field_missing_fails(tmp_path):
+    lines = ideal_lines()
+    lines[2] = lines[2].rsplit(" ", 1)[0] + "\n"
+    with pytest.raises(conv_post.RecordError):
+        conv_post.read_record(write(tmp_path, lines))

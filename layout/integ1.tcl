@@ -308,13 +308,9 @@ set dac_n {
     {n 2 0.15 up upb vss uud}
     {n 2 0.15 down downb vss uud}
     {n 2 0.15 zero zerob vss uud}
-    {n 0.5 0.15 eqnor p1 vss uud}
-    {n 0.5 0.15 eqnor p2 vss uud}
-    {n 0.42 0.5 eqd1 eqnor vss uud}
-    {n 0.42 0.5 eqd2 eqd1 vss uud}
-    {n 2 0.15 eqb eqnor eqnandm uud}
-    {n 2 0.15 eqnandm eqd2 vss dud}
-    {n 1 0.15 eq eqb vss uud}
+    {n 1 0.15 eq p1b vss uud}
+    {n 1 0.15 eq p1s2 vss uud}
+    {n 1 0.15 eqb eq vss uud}
 }
 set dac_p {
     {p 1 0.15 dhb dh vdd ddu}
@@ -331,13 +327,9 @@ set dac_p {
     {p 4 0.15 up upb vdd ddu}
     {p 4 0.15 down downb vdd ddu}
     {p 4 0.15 zero zerob vdd ddu}
-    {p 1 0.15 eqnorm p1 vdd udu}
-    {p 1 0.15 eqnor p2 eqnorm ddu}
-    {p 0.42 0.5 eqd1 eqnor vdd ddu}
-    {p 0.42 0.5 eqd2 eqd1 vdd ddu}
-    {p 2 0.15 eqb eqnor vdd ddu}
-    {p 2 0.15 eqb eqd2 vdd ddu}
-    {p 2 0.15 eq eqb vdd ddu}
+    {p 2 0.15 eqm p1b vdd udu}
+    {p 2 0.15 eq p1s2 eqm ddu}
+    {p 2 0.15 eqb eq vdd ddu}
 }
 
 set tgates_4 {
@@ -436,11 +428,11 @@ set transistors [list \
         rst1 pre p1 p2 vss}} \
     [list tgate t1 $tgates_1] \
     {chan k3 {rst1b preb p1b p2b w1n sump vdd sumn w1p vcmi ctopp ctopn cbotp cbotn vcmref cmc
-        dummytop vss upnandm1 upnandm2 downnandm1 downnandm2 zeronandm1 zeronandm2 eqnandm}} \
+        dummytop vss upnandm1 upnandm2 downnandm1 downnandm2 zeronandm1 zeronandm2}} \
     [list fet dacn [list n $dac_n] {prefer d}] \
-    {chan k4 {dhb dh dlb dl upb p2 downb zerob up down zero p1 eqnor eqd1 eqd2 eqb eq}} \
+    {chan k4 {dhb dh dlb dl upb p2 downb zerob up down zero p1b p1s2 eq eqb}} \
     [list fet dacp [list p $dac_p] {prefer u}] \
-    {chan k5 {vdd eqnorm vss vbn}} \
+    {chan k5 {vdd eqm vss vbn}} \
     [list fet inb [list n [concat [pattern BAABBAAB $inp_a $inp_b] [lrepeat 9 $tail]]] {offset 2.0}] \
     {chan k6 {foldn sump tail sumn foldp}} \
     [list fet ina [list n [concat [pattern ABBAABBA $inp_a $inp_b] [pattern ABBA $sink_a $sink_b]]] {prefer {d u}}] \

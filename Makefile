@@ -6,7 +6,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 GDS := build/gds/integ1.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout png convert unit signoff test clean
+.PHONY: all setup rtl layout png convert unit signoff crossings test clean
 
 all: rtl layout
 
@@ -42,10 +42,15 @@ unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	status=0; \
-	signoff run signoff/integ1.toml || status=1; \
-	signoff run signoff/iadc.toml || status=1; \
+	mkdir -p build
+	signoff run signoff/integ1.toml >build/signoff_integ1.log 2>&1 & integ1=$$!; \
+	status=0; signoff run signoff/iadc.toml || status=1; \
+	wait $$integ1 || status=1; cat build/signoff_integ1.log; \
 	exit $$status
+
+# the short benches at the crossings of the specification's ranges, passives against transistors
+crossings: rtl
+	signoff run signoff/crossings.toml
 
 test: unit signoff
 

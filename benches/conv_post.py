@@ -55,7 +55,7 @@ def has_input(conversions, input_v):
     return any(abs(c["input_v"] - input_v) < 1e-7 for c in conversions)
 
 
-def figures(conversions):
+def figures(conversions, bow=False):
     for conversion in conversions:
         if conversion["ready"] < 0.5:
             raise RecordError(f"no code ready for the conversion at {conversion['input_v']} V")
@@ -74,8 +74,7 @@ def figures(conversions):
         "w1_reset_mv": max(max(c["w1_first_mv"], c["w1_step2_mv"]) for c in conversions),
     }
 
-    # the bow needs all three of its points once the middle one is converted
-    if has_input(conversions, BOW_INPUTS_V[1]):
+    if bow:
         zero, third, two_thirds = (code_at(conversions, v) for v in BOW_INPUTS_V)
         result["bow_pct_fs"] = 100 * abs(third - (zero + two_thirds) / 2) / CODES_FULL_SCALE
     if has_input(conversions, RESIDUE_INPUT_V):
@@ -99,7 +98,7 @@ def main():
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "conv_record.txt")
     try:
         conversions = read_record(path)
-        result = figures(conversions)
+        result = figures(conversions, bow=all(has_input(conversions, v) for v in BOW_INPUTS_V))
     except (OSError, RecordError) as error:
         print(f"conv_post: {error}", file=sys.stderr)
         return 1

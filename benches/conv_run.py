@@ -106,6 +106,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--inputs", type=float, nargs="+", required=True, help="differential inputs, V")
     parser.add_argument("--rref", type=float, default=100, help="reference lead resistance, ohm")
+    parser.add_argument("--bow", action="store_true", help="also the bow, from the codes at 0, 0.3 and 0.6 V")
     args = parser.parse_args()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -120,7 +121,7 @@ def main():
             conversions = [job.result() for job in jobs]
         (folder / "conv_record.txt").write_text(
             "\n".join(conv_post.record_line(c) for c in conversions) + "\n")
-        result = conv_post.figures(conversions)
+        result = conv_post.figures(conversions, bow=args.bow)
     except (OSError, RunError, conv_post.RecordError) as error:
         print(f"conv_run: {error}", file=sys.stderr)
         return 1

@@ -17,8 +17,13 @@ one conversion, the first after a long power-down, released 1 ns before a rising
 .save v(ready) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
 .save v(c13) v(c14) v(c15) v(c16) v(c17)
 
+* KLU and a truncation tolerance of 3 instead of the 1 that XSPICE devices impose halve the run time;
+* runs of this deck with and without them gave the same codes at +0.3 V and at the residue input
+.options klu
+
 .control
 set num_threads=1
+set xtrtol=3
 tran 20n 106.5u
 let vdd_v = v(vdd)[0]
 let w1d = v(xmod.w1p) - v(xmod.w1n)

@@ -41,17 +41,24 @@ rrst rst_src rst_next 1k
 rhold hold_src hold_next 1k
 rstep2 step2_src step2_next 1k
 
-* decisions for the first integrator: 0 through step 1, then +1 +1 +1 +1 -1 repeated through step 2,
-* changing 5 ns after clk falls as the comparators' latches do
+* decisions for the first integrator: 0 through step 1, then +1 +1 -1 +1 +1 repeated through step 2,
+* an average of 0.6 that matches the residue and keeps W1' within its swing; they change 5 ns after
+* clk falls, as the comparators' latches do
 .param t0=11.005u
-vdh dh_src 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+4u} {vdd} {t0+4u+2n} 0 {t0+5u} 0 {t0+5u+2n} {vdd}
-+ {t0+9u} {vdd} {t0+9u+2n} 0 {t0+10u} 0 {t0+10u+2n} {vdd} {t0+14u} {vdd} {t0+14u+2n} 0 {t0+15u} 0 {t0+15u+2n} {vdd}
-+ {t0+19u} {vdd} {t0+19u+2n} 0 {t0+20u} 0 {t0+20u+2n} {vdd} {t0+24u} {vdd} {t0+24u+2n} 0 {t0+25u} 0 {t0+25u+2n} {vdd}
-+ {t0+29u} {vdd} {t0+29u+2n} 0 {t0+30u} 0 {t0+30u+2n} {vdd})
-vdl dl_src 0 pwl(0 0 {t0+4u} 0 {t0+4u+2n} {vdd} {t0+5u} {vdd} {t0+5u+2n} 0
-+ {t0+9u} 0 {t0+9u+2n} {vdd} {t0+10u} {vdd} {t0+10u+2n} 0 {t0+14u} 0 {t0+14u+2n} {vdd} {t0+15u} {vdd} {t0+15u+2n} 0
-+ {t0+19u} 0 {t0+19u+2n} {vdd} {t0+20u} {vdd} {t0+20u+2n} 0 {t0+24u} 0 {t0+24u+2n} {vdd} {t0+25u} {vdd} {t0+25u+2n} 0
-+ {t0+29u} 0 {t0+29u+2n} {vdd} {t0+30u} {vdd} {t0+30u+2n} 0)
+vdh dh_src 0 pwl(0 0 {t0} 0 {t0+2n} {vdd} {t0+2u} {vdd} {t0+2u+2n} 0 {t0+3u} 0 {t0+3u+2n} {vdd}
++ {t0+7u} {vdd} {t0+7u+2n} 0 {t0+8u} 0 {t0+8u+2n} {vdd}
++ {t0+12u} {vdd} {t0+12u+2n} 0 {t0+13u} 0 {t0+13u+2n} {vdd}
++ {t0+17u} {vdd} {t0+17u+2n} 0 {t0+18u} 0 {t0+18u+2n} {vdd}
++ {t0+22u} {vdd} {t0+22u+2n} 0 {t0+23u} 0 {t0+23u+2n} {vdd}
++ {t0+27u} {vdd} {t0+27u+2n} 0 {t0+28u} 0 {t0+28u+2n} {vdd}
++ {t0+32u} {vdd} {t0+32u+2n} 0 {t0+33u} 0 {t0+33u+2n} {vdd})
+vdl dl_src 0 pwl(0 0 {t0+2u} 0 {t0+2u+2n} {vdd} {t0+3u} {vdd} {t0+3u+2n} 0
++ {t0+7u} 0 {t0+7u+2n} {vdd} {t0+8u} {vdd} {t0+8u+2n} 0
++ {t0+12u} 0 {t0+12u+2n} {vdd} {t0+13u} {vdd} {t0+13u+2n} 0
++ {t0+17u} 0 {t0+17u+2n} {vdd} {t0+18u} {vdd} {t0+18u+2n} 0
++ {t0+22u} 0 {t0+22u+2n} {vdd} {t0+23u} {vdd} {t0+23u+2n} 0
++ {t0+27u} 0 {t0+27u+2n} {vdd} {t0+28u} {vdd} {t0+28u+2n} 0
++ {t0+32u} 0 {t0+32u+2n} {vdd} {t0+33u} {vdd} {t0+33u+2n} 0)
 rdh dh_src dh 1k
 rdl dl_src dl 1k
 
@@ -90,7 +97,9 @@ cw_dl dl 0 20f
 .save v(w2p) v(w2n) v(p1s2) v(p1a)
 .control
 set num_threads=1
-tran 20n 44u
+* steps held to 2 ns: with 20 ns steps ngspice flipped the phase generator's mode flops at 85 C,
+* 1.7 V on a clock edge, which a run with short steps does not show
+tran 20n 44u 0 2n
 let w2d = v(w2p) - v(w2n)
 
 * step 2 runs while p1s2 pulses: find its first rise and count its pulses

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that is now
-in the design or bench.
+Each entry is a failure met while building the design, with its cause and the fix that is now in
+the design or bench.
 
 Transmission gates dead at mid-rail
 -----------------------------------
@@ -96,6 +96,71 @@ caps leaking W1' into the held summing nodes were suspected, so the top plates n
 every phi1. The next run still showed 23 to 95 mV, so that was not the cause, and the drift stays
 open in signoff/pending.
 
+DAC plates joined in the non-overlap gap
+----------------------------------------
+The first repair of the step-2 kick joined the DAC's bottom plates P to N in the gap after phi2.
+The hold bench showed no change: the top plates float in that gap, so they followed the bottom
+plates, and the charge came back when the top plates returned to VCMI at the next phi1. The plates
+were then joined at the start of phi1, with the top plates already at VCMI, and the residue switches
+of step 2 closed about 25 ns later. In integ2_hold this brought W2' at the end of each step-2 phi1
+within 0.1 to 0.9 mV of its held value. A whole conversion of +0.3 V at tt then read 11799 against
+10752 ideal, while the same run with the residue switches back on phi1 read 10808; the cause was not
+found within this work. The residue switches are on phi1 again, so the join now acts in step 1 and
+the step-2 kick stands, open in signoff/pending. The first equalizer drive, long-channel pfets meant
+to delay its rise, also never got its switch on within the 10 ns gap.
+
+Second amplifier too slow for the step-2 load
+---------------------------------------------
+With the plates joined, the residue still met 6 pF a side from the common mode, about 1.1 pC at a
+held W2' of 0.36 V. The 10 uA second amplifier recovered with a time constant near 130 ns and ended
+phi1 10 mV short of the held value. It now has a 20 uA tail, ten source units a side and a 1 um input
+pair, which loads the summing node less in the hold. With the plates joined ahead of the residue
+switches the hold bench read 0.65 mV at tt; without the join it reads about 9 mV on the clocks
+after D2 = -1 (see above).
+
+Common-mode references off by 10 mV
+-----------------------------------
+The first replicas of the amplifiers' sinks had the right current per square in narrower devices
+and set both output common modes 10 to 12 mV below VCM at every corner. The kit's low-Vt nfet model
+is binned in width and length, and the narrow replicas sat in other bins. Each replica now lies in
+its amplifier's bins (7.64/8.5 um against 21/8.5 um, 3.67/3.75 um against 4.4/3 um), and the common
+modes sit within 1.3 mV of VCM at the three corners.
+
+Conversions after the first in one run
+--------------------------------------
+A second transient in the same ngspice session found the controller's co-simulation frozen: the
+Icarus process of d_cosim does not restart, so no reset or code followed. Every conversion is now
+its own ngspice run in its own folder, started by benches/conv_run.py, which also lets each one start
+from the power-down state with the floating nodes at the rails.
+
+Mode flops of the phase generator flipped in long runs
+------------------------------------------------------
+In integ2_hold the phase generator's hold and step-2 flops both dropped to 0 on a falling clock edge,
+the moment the comparators are strobed, and came back a clock later: at 85 C and 1.7 V every clock
+from 16 us with 20 ns steps, and once in 44 us at tt with 2 ns steps. The phase generator alone in
+a 60 us run never flipped, with the old or the new version of it, and a run with 2 ns steps at 85 C
+and 1.7 V did not flip where the 20 ns run did. Both flops flip within one time step while their
+inputs and clocks stay put, which points at the solver rather than the circuit, but this was not
+proven. Stronger keepers made the capture flops take their input one clock late, since their clocks
+overlap by an inverter delay; they were not kept. The hold bench runs with steps of 2 ns, and the
+finding is open in signoff/pending.
+
+Layout of the first integrator
+------------------------------
+- The kit's pfet generator draws its own n-well 0.31 um below the diffusion, and the row well was
+  drawn only 0.3 um below, so 10 nm slivers between neighbouring gates broke nwell.2a 41 times. The
+  row well now reaches 0.5 um beyond the devices.
+- Tracks 1.0 um from the MIM bottom plates broke capm.11 in Magic and capm.2b_a in KLayout. Channels
+  beside capacitor rows now start 1.8 um from the plate edge.
+- The 16 um pfets of the four-unit switches had an n-tap only above them, and the latch-up rule
+  found p-diffusion more than 15 um from a tap. Every switch row has an n-tap between its nfets and
+  pfets.
+- Two stubs of one net from facing rows ended 30 nm apart, which both decks flagged as metal-2
+  spacing. Such stubs are joined and share one via.
+- The first track order ran sump beside sumn (123 fF between them) and put 19 fF from the p-side DAC
+  plate into sumn against 0.4 fF into sump. Supplies now run between them; the coupling is 22 fF
+  and balanced.
+
 Bench failures
 --------------
 - The loop-gain benches first found no crossing: the common-mode servo that sets their operating
@@ -110,3 +175,14 @@ Bench failures
 - In the controller's Icarus bench, pd started high at its declaration and gave no edge, so the
   reset never fired; the bench raises pd at 1 ns. This Icarus build's ``$isunknown`` reported known
   concatenations as unknown, so the bench compares an XOR reduction with 1'bx.
+- An edit of the ladder removed its wiring loads and its ``.ends`` with the reference tap, and the
+  next run stopped on the missing end line. Both were restored.
+- The hold bench first started with power-down low, so the phase generator's mode flops began in
+  arbitrary states and phase 1 of step 2 ran from the start. It now starts powered down.
+- The hold bench first read W2' a fixed 0.5 us after the residue switches closed. Once they closed
+  25 ns later, that instant fell after phi1 and gave errors of 60 mV that were not there. It reads
+  W2' 2 ns before the early phase falls.
+- In the loop-gain benches, vectors made with let after an analysis vanished at the next one, since
+  let writes to the current plot; they are made before the first analysis. ngspice's min() of a
+  single vector returns nothing, so the benches nest two-argument min().
+

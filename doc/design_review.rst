@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again by a second reading of the plan and the
-specification. Each finding below was worked through as a concrete case and the plan was changed
+The plan was reviewed before any circuit existed, again by a second reading of the plan and the
+specification, and the first whole-circuit cut was reviewed from its netlists and waveforms. Each finding below was worked through as a concrete case and the plan was changed
 where the case held. No requirement was eased. The last column names the bench, row or run that
 covers each finding, and whether that coverage exists yet.
 
@@ -42,8 +42,9 @@ First review
      - medium
      - A dummy pair equal to Cdac1, top plates joined, takes the reference charge on every D = 0
        clock.
-     - dac_tran prints the reference charge per clock for D = +1, 0 and -1 (run). The make target
-       with 1 kohm and 2 kohm reference leads is not built yet (signoff/pending).
+     - dac_tran prints the reference charge per clock for D = +1, 0 and -1 (run). The bench conv_rref
+       converts 0, 0.3 and 0.6 V with 1 kohm in each reference lead, and the row
+       bow_reference_leads holds its bow to the bow limit at tt. The 2 kohm case is not run.
    * - 4
      - RST, HOLD or STEP2 one clock early or late at clocks 64 to 66 costs up to 0.025% FS and can
        pass every row.
@@ -58,9 +59,9 @@ First review
      - medium
      - In power-down and warm-up the amplifier inputs are tied to VCMI and the CMFB caps are
        preset; the presets are released at the reset clock.
-     - Every conversion of conv is the first after release, and conv prints start_us and
-       settle_margin_us (run). The variant with floating nodes at the rails and release 1 ns
-       before a rising clock at ff_hot is not built yet (signoff/pending).
+     - Every conversion of conv is its own run from power-down with the nodes that still float
+       there at the rails, released 1 ns before a rising clock, at every corner; the rows wake,
+       startup and bow hold those conversions.
    * - 6
      - The amplifier offset is referred to the input by about 3.3, not 2, so 0.8 mV of amplifier
        sigma gives 7.9 mV at 3 sigma.
@@ -93,8 +94,8 @@ Second review
      - Already handled by the scaling of the first review: the ideal equations now keep
        |W2| at or below 0.98 over ±0.9 V. Transistor conversions at ±0.8 V and output clipping in
        the model are still owed.
-     - conv's peak W2' (run, but only up to 0.6 V). The ±0.8 V conversions and the model are in
-       signoff/pending.
+     - conv_range converts ±0.8 V; the rows function_range and w2_swing hold its codes and its
+       peak W2'. Output clipping in the model is still owed (signoff/pending).
    * - 2
      - The inputs 0, 0.3 and ±0.6 V leave a zero residue, so a dead or sign-swapped step 2 passes
        every whole-circuit row.
@@ -102,11 +103,70 @@ Second review
      - conv adds a conversion at 0.36 mV, where the first step gives S1 = 0 and the code comes
        from the second step alone (ideally 12.9 codes), and holds its difference from the
        zero-input code to 10 to 16 codes.
-     - Row residue_step of the project's configuration, on conv (run).
+     - Row residue_step of the project's configuration, on conv_range.
    * - 3
      - All rows sit in one configuration of kind models, so the drawn first integrator would never
        be checked in DRC and LVS or simulated after extraction.
      - high
      - A configuration of kind analog for integ1 with its own limits, holding ota1_pm and
        ota1_cm_pm on the extracted netlist, once integ1 is drawn.
-     - Not built yet, since integ1 has no layout (signoff/pending).
+     - signoff/integ1.toml, kind analog: DRC, LVS and ota1_pm, ota1_cm_pm, ota1_saturation and
+       ota1_loop_gain on the extracted integ1 at every corner, with the planted layout fault.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In the loop-gain benches the summing nodes and CMC had no DC path, so leakage set the
+       operating point: at ff_hot OTA1's inputs sat at 0.35 V with its tail at 2.5 mV, the loop
+       gain was 15 to 30 dB and the bench still read 85.8 degrees of margin.
+     - high
+     - The benches define those nodes as the switched circuit does (each summing node at the
+       opposite output through a 1e12 H inductor, CMC at the switched-capacitor equilibrium),
+       check that the definitions reach the amplifier, and print each device group's
+       Vds - Vdsat from inner node voltages and kit replicas, the DC loop gain and the crossing
+       beside every margin. VCMREF comes from the cmref block.
+     - Rows ota1_saturation, ota1_loop_gain, ota1_crossing, ota1_gain_swing and the ota2 rows,
+       each also at the ends of the supply and temperature ranges, on ota1_loop and ota2_loop;
+       the planted fault fault_circuit (regular-Vt cascodes in OTA2) fails ota2_saturation.
+   * - R2
+     - In step 2 the DAC plates came from REFP or REFN and met W2' at the next phi1, about
+       1.8 pC a side into OTA2; W2' ended phi1 27 to 60 mV from its held value and the held
+       value stepped by 1 to 2 mV on such clocks.
+     - high
+     - OTA2 has twice the current and a 1 um input pair, which removed the drift of the held
+       value. Joining the DAC plates at the start of phi1 behind residue switches delayed by
+       25 ns brought the end-of-phi1 error within 1 mV in the hold bench but gave wrong codes in
+       a whole conversion, so the delay was taken out and the error after D2 = -1 remains.
+     - integ2_hold (the second integrator in the hold, loaded by the first integrator under a
+       D2 pattern of +1 and -1): rows hold_error and hold_drift, and the same at the ends of
+       the ranges, open in signoff/pending where missed; conv prints the drift of W2'.
+   * - R3
+     - At release the plates that floated in power-down pulled VCMI and both output common
+       modes down, and the common modes then settled to 0.93 and 0.965 V rather than VCM; the
+       start-up row missed by 0.46 to 4.47 us.
+     - medium
+     - Phase 1 and its step-1 and early members are held high in power-down, so every sampling
+       plate stays tied; each CMFB's reference is a replica of its amplifier's sink in the same
+       model bins (cmref).
+     - Row startup on conv, whose every conversion starts from the rail state.
+   * - R4
+     - Generated output was committed, and a bench named in the configuration had no deck.
+     - low
+     - build/ is ignored and removed from the repository; benches/tgate_ron.sp is committed.
+     - The repository.
+   * - R5
+     - One conversion took 12 min on one thread and CI 65 min on 8 cores.
+     - medium
+     - Conversions run as separate one-thread runs in parallel within each bench.
+     - The README states the measured times.
+

@@ -58,9 +58,10 @@ xsnzero bn vcm zero zerob vdd vss tgate2
 xsncm bn vcm p1s1 p1s1b vdd vss tgate2
 xsnw2 bn w2n p1s2 p1s2b vdd vss tgate2
 
-* plates joined at the start of phi1, while the top plates return to vcmi and before the residue
-* switches close; in step 2 they then meet w2' from the common mode, so the levels of phi2 never reach
-* the held residue. In step 1 the join lasts the whole of phi1, beside the switches to vcm.
+* plates joined through phi1 until the residue switches close
+* In step 1 the join lasts the whole of phi1, beside the switches to vcm. It was drawn for step 2,
+* where it joins the plates only while p1s2 rises: the residue switches that closed 25 ns into phi1
+* behind it gave wrong codes, and are back on phi1.
 xeqp1 eqm p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pfets twice the nfets
 xeqp2 eq p1s2 eqm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pfets twice the nfets
 xeqn1 eq p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 15 fF nfet gate of the switch

@@ -97,13 +97,7 @@ xrst1 rstqb transfern rst1i vdd vss phases_nand2 nwidth=0.42 pwidth=0.42 $ minim
 
 * gated phases
 xp1s1 p1i step2qb p1s1n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
-* in step 2 the residue switches close about 25 ns into phi1, after the dac has equalized its bottom
-* plates against top plates already back at vcmi, and open with phi1
-xp1d1 p1i p1d1 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3 $ long channels, slow stage
-xp1d2 p1d1 p1d2 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3 $ long channels, slow stage
-xp1d3 p1d2 p1d3 vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3 $ long channels, slow stage
-xp1d4 p1d3 p1d vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=6 plength=3 $ long channels, slow stage
-xp1s2 p1i step2q p1d p1s2n vdd vss phases_nand3 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
+xp1s2 p1i step2q p1s2n vdd vss phases_nand2 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
 xp1h p1i holdqb p1hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
 xp1ah a1i holdqb p1ahn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
 xp2h p2i holdqb p2hn vdd vss phases_nand2 nwidth=0.84 pwidth=0.84 $ double width for a sharp gated edge
@@ -147,15 +141,6 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
 xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-.ends
-
-.subckt phases_nand3 a b c y vdd vss nwidth=0.42 pwidth=0.42
-xna y a mida vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnb mida b midb vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnc midb c vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 .ends
 
 .subckt phases_nor3 a b c y vdd vss nwidth=0.42 pwidth=1.26

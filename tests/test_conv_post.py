@@ -27,7 +27,7 @@ def ideal_lines():
 
 
 def test_ideal_codes_give_no_bow_and_half_a_code_of_error(tmp_path):
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, ideal_lines())))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, ideal_lines())), bow=True)
     assert result["bow_pct_fs"] == 0
     # 0.36 mV is 12.9 codes, so the ideal code 13 is 0.098 codes off
     assert result["error_pct_fs"] == pytest.approx(100 * 0.0975 / 64512, rel=1e-2)
@@ -36,7 +36,7 @@ def test_ideal_codes_give_no_bow_and_half_a_code_of_error(tmp_path):
 
 def test_bow_is_the_third_against_the_midpoint(tmp_path):
     lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 10, 0.3: 10752 + 40, 0.6: 21504}.items()]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     # midpoint of 10 and 21504 is 10757; 10792 is 35 codes above it
     assert result["bow_pct_fs"] == pytest.approx(100 * 35 / 64512)
     assert result["error_pct_fs"] == pytest.approx(100 * 40 / 64512)
@@ -44,13 +44,13 @@ def test_bow_is_the_third_against_the_midpoint(tmp_path):
 
 def test_a_swapped_sign_is_a_full_error(tmp_path):
     lines = [conversion(v, -c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752, 0.6: 21504}.items()]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     assert result["error_pct_fs"] == pytest.approx(100 * 43008 / 64512)
 
 
 def test_a_code_off_by_a_factor_of_two_shows_in_the_error(tmp_path):
     lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752, 0.6: 43008}.items()]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     assert result["error_pct_fs"] == pytest.approx(100 * 21504 / 64512)
     assert result["bow_pct_fs"] == pytest.approx(100 * 10752 / 64512)
 
@@ -62,7 +62,7 @@ def test_worst_start_and_margin_are_picked_in_either_order(tmp_path, order):
     lines = [conversion(-0.6, -21504, start=first[0], margin=first[1]),
              conversion(0.0, 0), conversion(0.3, 10752),
              conversion(0.6, 21504, start=second[0], margin=second[1])]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     assert result["start_us"] == pytest.approx(4.2)
     assert result["settle_margin_us"] == pytest.approx(0.3)
 
@@ -73,7 +73,7 @@ def test_worst_supply_currents_are_picked_in_either_order(tmp_path, order):
     first, second = (pairs[i] for i in order)
     lines = [conversion(-0.6, -21504, idd=first[0], idd_pd=first[1]), conversion(0.0, 0),
              conversion(0.3, 10752), conversion(0.6, 21504, idd=second[0], idd_pd=second[1])]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     assert result["idd_active_ua"] == pytest.approx(101.0)
     assert result["idd_pd_ua"] == pytest.approx(0.4)
 
@@ -83,7 +83,7 @@ def test_worst_sequence_figures_are_picked_in_either_order(tmp_path, order):
     lines = [conversion(-0.6, -21504, w2_peak=order[0], w2_drift=order[1]),
              conversion(0.0, 0), conversion(0.3, 10752),
              conversion(0.6, 21504, w2_peak=order[1], w2_drift=order[0])]
-    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
     assert result["w2_peak_v"] == 0.9
     assert result["w2_drift_mv"] == 0.9
 
@@ -92,13 +92,13 @@ def test_a_conversion_without_ready_fails(tmp_path):
     lines = ideal_lines()
     lines[1] = lines[1].replace(" 1 3.7", " 0 3.7")
     with pytest.raises(conv_post.RecordError):
-        conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+        conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
 
 
 def test_a_missing_bow_point_fails(tmp_path):
     lines = [conversion(v, c) for v, c in {-0.6: -21504, 0.0: 0, 0.3: 10752}.items()]
     with pytest.raises(conv_post.RecordError):
-        conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
+        conv_post.figures(conv_post.read_record(write(tmp_path, lines)), bow=True)
 
 
 def test_a_range_record_has_no_bow_but_its_residue(tmp_path):

@@ -1,7 +1,9 @@
 """Conversions of the whole macro, each its own ngspice run from a long power-down, and their figures.
 
 The controller runs in d_cosim, whose Icarus process does not restart on a second transient in the
-same ngspice session, so every conversion is a separate run, started in its own folder.
+same ngspice session, so every conversion is a separate run, started in its own folder. The runs go
+one after another: signoff already runs the corners and benches side by side, and parallel
+conversions on top of that overfilled the cores and the memory (about 0.7 GB a run).
 """
 
 import argparse
@@ -9,7 +11,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import conv_post
@@ -115,10 +116,8 @@ def main():
         print(f"conv_run: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
         return 1
     try:
-        with ThreadPoolExecutor(max_workers=len(args.inputs)) as pool:
-            jobs = [pool.submit(convert, folder / f"conversion{index}", input_v, args.rref, header, netlist)
-                    for index, input_v in enumerate(args.inputs)]
-            conversions = [job.result() for job in jobs]
+        conversions = [convert(folder / f"conversion{index}", input_v, args.rref, header, netlist)
+                       for index, input_v in enumerate(args.inputs)]
         (folder / "conv_record.txt").write_text(
             "\n".join(conv_post.record_line(c) for c in conversions) + "\n")
         result = conv_post.figures(conversions, bow=args.bow)

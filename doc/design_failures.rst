@@ -135,15 +135,18 @@ from the power-down state with the floating nodes at the rails.
 
 Mode flops of the phase generator flipped in long runs
 ------------------------------------------------------
-In integ2_hold the phase generator's hold and step-2 flops both dropped to 0 on a falling clock edge,
-the moment the comparators are strobed, and came back a clock later: at 85 C and 1.7 V every clock
-from 16 us with 20 ns steps, and once in 44 us at tt with 2 ns steps. The phase generator alone in
-a 60 us run never flipped, with the old or the new version of it, and a run with 2 ns steps at 85 C
-and 1.7 V did not flip where the 20 ns run did. Both flops flip within one time step while their
-inputs and clocks stay put, which points at the solver rather than the circuit, but this was not
-proven. Stronger keepers made the capture flops take their input one clock late, since their clocks
-overlap by an inverter delay; they were not kept. The hold bench runs with steps of 2 ns, and the
-finding is open in signoff/pending.
+In integ2_hold the phase generator's hold and step-2 flops dropped to 0 on a falling clock edge,
+the moment the comparators are strobed, and came back a clock later, so W2' integrated W1' or reset
+and jumped by 0.2 to 2 V. With 20 ns steps it happened at six of the eight crossings of
+signoff/crossings.toml and every clock from 16 us at 85 C, 1.7 V; with 2 ns steps it still happened
+at 1.7 V, -40 C and once in 44 us at tt. The master node fell from 1.7 V to 0.2 V within one step of
+about 0.8 ns across the edge while its D input and its keeper both stayed at 1.7 V, which the circuit
+cannot do, and runs with steps of 0.2 ns held at the crossings where the others flipped. The phase
+generator alone never flipped in 60 us. The flip is taken as a solver artefact at large steps over a
+weakly held latch, not proven. Stronger keepers made the capture flops take their input one clock
+late, since their clocks overlap by an inverter delay, and were not kept. The hold bench runs with
+steps of 2 ns, which is not enough everywhere; runs of 0.2 ns take 25 to 40 min. The conversion
+benches use the same flops at steps of up to 20 ns. Open in signoff/pending.
 
 Layout of the first integrator
 ------------------------------

@@ -1,9 +1,10 @@
 """Conversions of the whole macro, each its own ngspice run from a long power-down, and their figures.
 
 The controller runs in d_cosim, whose Icarus process does not restart on a second transient in the
-same ngspice session, so every conversion is a separate run, started in its own folder. The runs go
-one after another: signoff already runs the corners and benches side by side, and parallel
-conversions on top of that overfilled the cores and the memory (about 0.7 GB a run).
+same ngspice session, so every conversion is a separate run, started in its own folder. Two runs go
+side by side at most: signoff already runs the corners and benches side by side, and four parallel
+conversions on top of that overfilled the cores and the memory (about 0.7 GB a run), while one at a
+time made a bench of four conversions the longest job of the whole sign-off.
 """
 
 import argparse
@@ -11,12 +12,14 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import conv_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
+WORKERS = 2
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -116,8 +119,10 @@ def main():
         print(f"conv_run: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
         return 1
     try:
-        conversions = [convert(folder / f"conversion{index}", input_v, args.rref, header, netlist)
-                       for index, input_v in enumerate(args.inputs)]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(convert, folder / f"conversion{index}", input_v, args.rref, header, netlist)
+                    for index, input_v in enumerate(args.inputs)]
+            conversions = [job.result() for job in jobs]
         (folder / "conv_record.txt").write_text(
             "\n".join(conv_post.record_line(c) for c in conversions) + "\n")
         result = conv_post.figures(conversions, bow=args.bow)

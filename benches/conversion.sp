@@ -17,13 +17,17 @@ one conversion, the first after a long power-down, released 1 ns before a rising
 .save v(ready) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
 .save v(c13) v(c14) v(c15) v(c16) v(c17)
 
-* KLU and a truncation tolerance of 3 instead of the 1 that XSPICE devices impose halve the run time;
-* runs of this deck with and without them gave the same codes at +0.3 V and at the residue input
-.options klu
+* KLU for the sparse solve. Gear integration at the default truncation tolerance: with the plain
+* trapezoid the phase generator's flop nodes rang (a sign change from step to step after each clock
+* edge) and the mode flops flipped on clock edges; in a conversion at ff_hot W2' drifted 87 mV
+* through step 2 at the residue input; a damped trapezoid (xmu 0.45) flipped them on every falling
+* clock there; gear with the truncation tolerance of 3 that had halved the trapezoid's run time
+* flipped them on two falling clocks at tt (W2' moved 180 mV at 0 V). Gear at the default tolerance
+* held them at tt and ff_hot (see the note on mode-flop flips in the design failures).
+.options klu method=gear
 
 .control
 set num_threads=1
-set xtrtol=3
 tran 20n 106.5u
 let vdd_v = v(vdd)[0]
 let w1d = v(xmod.w1p) - v(xmod.w1n)

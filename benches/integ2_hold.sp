@@ -95,10 +95,12 @@ cw_dh dh 0 20f
 cw_dl dl 0 20f
 
 .save v(w2p) v(w2n) v(p1s2) v(p1a)
+* Gear integration, as in the conversion bench: the plain trapezoid rang on the phase generator's
+* flop nodes and flipped the hold and step-2 flops at 1.7 V, -40 C; gear held them
+.options method=gear
 .control
 set num_threads=1
-* steps held to 2 ns: with 20 ns steps ngspice flipped the phase generator's mode flops at 85 C,
-* 1.7 V on a clock edge, which a run with short steps does not show
+* steps held to 2 ns: with 20 ns steps the plain trapezoid flipped the mode flops at 85 C, 1.7 V
 tran 20n 44u 0 2n
 let w2d = v(w2p) - v(w2n)
 

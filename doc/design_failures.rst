@@ -126,6 +126,19 @@ is binned in width and length, and the narrow replicas sat in other bins. Each r
 its amplifier's bins (7.64/8.5 um against 21/8.5 um, 3.67/3.75 um against 4.4/3 um), and the common
 modes sit within 1.3 mV of VCM at the three corners.
 
+Start-up after the plates were tied
+-----------------------------------
+With phase 1 held in power-down and the replica references, the start-up row still missed: a
+conversion of 0 V at tt (gear, default tolerance, schematic blocks around the extracted integ1) had
+the first output common mode last within 5 mV of its clock-20 value 3.5 us after the reset clock,
+and ff_hot the second, 1.5 us after it. The waveforms show two causes. At release VCM falls from
+0.901 V to 0.736 V within half a microsecond, while the bias starts and both amplifiers' outputs are
+still tied to VCM by their warm-up presets, and comes back over about 10 us (still 1.7 mV short
+12 us after release); VCMI follows it. The second amplifier's output common mode settles 27 mV above
+VCM (0.927 V) in the conversion, while its replica bench had it within 1.3 mV, so the preset, which
+puts the outputs at VCM and the control at the replica's level, leaves it 27 mV away, and it
+converges by about 0.7 a clock. Neither is fixed yet (signoff/pending).
+
 Conversions after the first in one run
 --------------------------------------
 A second transient in the same ngspice session found the controller's co-simulation frozen: the
@@ -135,18 +148,39 @@ from the power-down state with the floating nodes at the rails.
 
 Mode flops of the phase generator flipped in long runs
 ------------------------------------------------------
-In integ2_hold the phase generator's hold and step-2 flops dropped to 0 on a falling clock edge,
-the moment the comparators are strobed, and came back a clock later, so W2' integrated W1' or reset
-and jumped by 0.2 to 2 V. With 20 ns steps it happened at six of the eight crossings of
-signoff/crossings.toml and every clock from 16 us at 85 C, 1.7 V; with 2 ns steps it still happened
-at 1.7 V, -40 C and once in 44 us at tt. The master node fell from 1.7 V to 0.2 V within one step of
-about 0.8 ns across the edge while its D input and its keeper both stayed at 1.7 V, which the circuit
-cannot do, and runs with steps of 0.2 ns held at the crossings where the others flipped. The phase
-generator alone never flipped in 60 us. The flip is taken as a solver artefact at large steps over a
-weakly held latch, not proven. Stronger keepers made the capture flops take their input one clock
-late, since their clocks overlap by an inverter delay, and were not kept. The hold bench runs with
-steps of 2 ns, which is not enough everywhere; runs of 0.2 ns take 25 to 40 min. The conversion
-benches use the same flops at steps of up to 20 ns. Open in signoff/pending.
+In integ2_hold the phase generator's hold and step-2 flops dropped to 0 on a clock edge and came
+back a clock later, so W2' integrated W1' or reset and jumped by 0.2 to 2 V. With 20 ns steps it
+happened at six of the eight crossings of signoff/crossings.toml and every clock from 16 us at 85 C,
+1.7 V; with 2 ns steps it still happened at 1.7 V, -40 C. The master node fell from 1.7 V to 0.2 V
+within one step of about 0.8 ns across the update edge while its D input and its keeper both stayed
+at 1.7 V. The flips follow the integration method: after every edge the
+flop nodes, the clock lines and the outputs of the plain trapezoid alternate in sign from one step
+to the next (0.04 V, -0.03 V, 0.02 V, ...), the ringing of a trapezoid on nodes whose time constant
+is far below the step, and inside a latch that ringing tipped the stored value. In the conversion
+bench at ff_hot the same flips made W2' drift 87 mV through step 2 (residue input), which is where
+the failed ff_hot codes of the conversion rows came from. Runs of the same decks:
+
+- integ2_hold at tt, 1.7 V, -40 C: trapezoid flipped at 10.5, 19.5 and 23.5 us; a damped trapezoid
+  (xmu 0.45) and gear held the modes through all 32 step-2 clocks, with hold errors of 9.1 and
+  8.1 mV and drifts of 5.7 and 4.5 mV.
+- conversion at the residue input, ff_hot: trapezoid, W2' drift 87 mV; xmu 0.45, the hold and
+  step-2 flops dropped on every falling clock and W2' drifted 206 mV; gear, 2.9 mV.
+- conversion at the residue input, tt: trapezoid 0.84 mV drift and code 106, gear 0.43 mV and 108
+  (both with the truncation tolerance of 3 that had halved the trapezoid's run time).
+- conversion at 0 V, tt, gear with that tolerance of 3: the hold and step-2 flops dropped on the
+  falling clocks at 72 and 83 us, and W2' moved 180 mV; at ff_hot 245 mV.
+- conversion at 0 V at the default tolerance: trapezoid at tt held (code 96, drift 0.0006 mV,
+  812 s of CPU); gear at tt held (code 94, drift 0.15 mV, 1012 s); gear at ff_hot held (code 106,
+  drift 2.4 mV, 982 s).
+
+The conversion and hold benches now integrate with gear at the default truncation tolerance, which
+costs about twice the CPU time of the trapezoid at a tolerance of 3. That the flops tip under
+numerical ringing shows that their keepers hold the stored level weakly against a disturbance of a
+step; whether a physical disturbance of that size exists in the macro was not shown. A flop with
+clocked (tristate) feedback that does not fight its input, or a flop of the kit's standard-cell
+library, is the design fix to try; it is not built yet and stands in signoff/pending.
+Stronger keepers had been tried first and made the capture flops take their input
+one clock late, since their clocks overlap by an inverter delay; they were not kept.
 
 Layout of the first integrator
 ------------------------------

@@ -29,53 +29,23 @@ path scaled so that no state overloads over the input range.
 ```
 
 The whole circuit is hand-written SPICE in spice/, one block a file, from the kit's 1.8 V MOSFETs,
-cap_mim_m3_1 capacitors and res_high_po resistors. In the benches the controller runs inside ngspice
-through d_cosim with Icarus Verilog, and its outputs enter the analog blocks through transistor
-gates.
+cap_mim_m3_1 capacitors and res_high_po resistors. The first integrator (integ1 with its amplifier,
+common-mode loop, DAC and switches) is drawn by layout/integ1.tcl from the kit's device generators in
+Magic, and every bench simulates its extracted netlist; the other blocks are simulated from their
+schematics with estimated wire loads. In the benches the controller runs inside ngspice through
+d_cosim with Icarus Verilog, and its outputs enter the analog blocks through transistor gates.
+
+![integ1 layout](doc/integ1_layout.png)
+
+The layout is 309.6 um by 285.1 um (0.088 mm2): transistor rows on the left, the common-centroid
+array of 1 pF units on the right (Ci1, Cs1, Cdac1 and the DAC's dummy pair for both sides in a 6 by 6
+core inside a ring of 28 grounded dummies), with the common-mode feedback caps below it. The picture
+is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named in the
-column, made with the configuration signoff/iadc.toml. Rows that are not met, and every part that
-is not built yet, stand in signoff/pending, which `signoff run` prints.
-
-Run: `signoff run signoff/iadc.toml` in CI's job on a clean clone, 2026-12-22 (benches conv, ota1_loop,
-ota2_loop, integ1_offset). Source: schematic with estimated wire loads.
-
-| row | limit | tt | ss_cold | ff_hot | met |
-|---|---|---|---|---|---|
-| bow (conv.bow_pct_fs) | 0.03% FS | 0.0047% | 0.0085% | 0.0078% | yes |
-| bow_typical | 0.015% FS at tt | 0.0047% | | | yes |
-| function_typical (conv.error_pct_fs) | 0.5% FS at tt | 0.121% | | | yes |
-| function | 1.0% FS | 0.121% | 0.039% | 0.152% | yes |
-| wake (conv.start_us) | 5 us | 3.71 | 3.71 | 3.71 | yes |
-| startup (conv.settle_margin_us) | 0 us at least | -0.46 | -4.47 | -4.47 | no, pending |
-| idd_active (conv.idd_active_ua) | 140 uA at tt | 88.5 | 87.8 | 92.6 | yes |
-| idd_pd (conv.idd_pd_ua) | 0.5 uA at tt | 0.020 | 0.002 | 3.38 | yes |
-| ota1_pm (ota1_loop.pm_deg) | 60 deg | 76.7 | 79.8 | 85.8 | yes, schematic only |
-| ota1_cm_pm | 45 deg | 88.5 | 90.6 | 80.5 | yes |
-| ota2_pm (ota2_loop.pm_deg) | 60 deg | 74.3 | 76.6 | 74.3 | yes |
-| ota2_cm_pm | 45 deg | 87.4 | 86.8 | 86.1 | yes |
-| integ1_offset, 30 samples, 3 sigma | 6 mV | 3.79 | | | yes |
-| residue_step (conv.residue_codes) | 10 to 16 codes | 13 | 13 | 13 | yes |
-
-The codes of that run, with the ideal code 64512 U / 1.8 beside them (untrimmed, so the gain error of
-0.1 to 0.5% shows at ±0.6 V):
-
-| input | ideal | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| -0.6 V | -21504 | -21580 | -21529 | -21600 |
-| 0 | 0 | 0 | 0 | 0 |
-| +0.3 V | 10752 | 10794 | 10770 | 10806 |
-| +0.6 V | 21504 | 21582 | 21529 | 21602 |
-| +0.36 mV | 12.9 | 13 | 13 | 13 |
-
-The same run printed the sequence figures of its five conversions. The peak |W2'| was 0.54 V (tt),
-0.53 V (ss_cold) and 0.56 V (ff_hot), against 0.59 V from the ideal scaling. W1' after the resets of
-clocks 1 and 66 was within 0.26 mV of zero at every corner. The drift of W2' over step 2 was 24 mV
-(tt), 95 mV (ss_cold) and 23 mV (ff_hot) against the plan's 1 mV, which is open in signoff/pending.
-The powered-down current at ff_hot (3.4 uA) is leakage and is held to no row. The ota1_pm row is
-required on the extracted layout, which does not exist yet: the figure above is the schematic's.
+<!-- results: written by doc/results.py from the run folders; do not edit by hand -->
+<!-- end of results -->
 
 ## Pins
 
@@ -97,28 +67,42 @@ verdicts (OPEN, FAIL) are not a sign-off. The machine also needs ngspice with it
 Icarus bridge, Icarus Verilog, make and Python 3; pytest is installed from PyPI by the set-up
 target.
 
-Run one conversion of +0.3 V at the typical corner, the first after power-down release (this also
+Run one conversion of +0.3 V at the typical corner, the first after a long power-down (this also
 builds the controller):
 
     make convert
 
-Run the tests, then `signoff run` on the whole configuration:
+Run the tests, then `signoff run` on each configuration in signoff/: the first integrator's, the
+whole macro's, and the crossings of the supply and temperature ranges with the passives at the
+other end from the transistors (signoff/crossings.toml):
 
     make test
 
-One conversion (`make convert`, 114 us of transient, deck benches/convert.sp) took 12 min 15 s on
-one thread at tt (runs of the same day on the design just before the wide switch cells and the
-20 uA ladder), about three times the plan's budget of 4 min; the same deck took 13 min 31 s at
-ss_cold and 13 min 37 s at ff_hot. The CI job above took 65 min on 8 cores, with the five-conversion
-bench conv (about 64 min a corner) as its longest run, against an aim of 30 min.
+`make layout` builds build/gds/integ1.gds, which `make test` needs before `signoff run` because
+signoff builds nothing. `make results` writes the results table below from the run folders of the
+last `make test`.
+
+Every conversion is its own one-thread ngspice run, started by benches/conv_run.py in its own folder,
+because the controller's co-simulation does not restart on a second transient in one session; a
+bench runs two of its conversions side by side at a time. Each starts powered down with the nodes that still float
+there at a rail and releases power-down 1 ns before a rising clock edge. The shared bench conditions
+(sources and their impedances, clock, controller bridges) are in benches/macro_conditions.inc.
+
+Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
+the default truncation tolerance, with the extracted integ1; measured with /usr/bin/time while two
+other conversions ran beside it), against 6 min. The trapezoid took 812 s but flips the phase
+generator's mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long
+runs"). A bench of four conversions therefore runs over 30 min at a corner; both figures stand in
+signoff/pending. CI_TIME_PLACEHOLDER
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | block subcircuits; integ1, integ2 and modulator are the levels above the leaf cells |
+| layout/ | the first integrator's Magic script and the script of its picture |
 | rtl/ | controller: synchroniser, clock gate, sequencer, accumulators and combiner |
-| benches/ | ngspice decks and the measurement of the whole-converter bench |
+| benches/ | ngspice decks, the bench conditions of the whole macro, and the conversion runner with its measurement |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement, the controller's Icarus self-check, test inputs in tests/cases |
+| tests/ | unit tests of the measurement and the conversion runner, the controller's Icarus self-check, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review and design failures |

@@ -79,8 +79,10 @@ Whole-converter run time
 ------------------------
 The first conversion took 16 min on one thread. A time step of 2 ns given to tran also set the
 largest step, and reltol = 1e-4 doubled the points at each clock edge. The benches give tran a 20 ns
-step and keep the default tolerances. One conversion now takes about 12 min at tt, three times the
-plan's budget.
+step and keep the default tolerances. KLU and a truncation tolerance of 3 later brought a conversion
+to about 8 min, but at that tolerance the mode flops flipped (see below); with gear at the default
+tolerance a conversion of 0 V at tt takes 1012 s of CPU, against the 6 min aim, open in
+signoff/pending.
 
 Ladder taps at wake-up
 ----------------------
@@ -134,10 +136,11 @@ the first output common mode last within 5 mV of its clock-20 value 3.5 us after
 and ff_hot the second, 1.5 us after it. The waveforms show two causes. At release VCM falls from
 0.901 V to 0.736 V within half a microsecond, while the bias starts and both amplifiers' outputs are
 still tied to VCM by their warm-up presets, and comes back over about 10 us (still 1.7 mV short
-12 us after release); VCMI follows it. The second amplifier's output common mode settles 27 mV above
-VCM (0.927 V) in the conversion, while its replica bench had it within 1.3 mV, so the preset, which
-puts the outputs at VCM and the control at the replica's level, leaves it 27 mV away, and it
-converges by about 0.7 a clock. Neither is fixed yet (signoff/pending).
+7.5 us after release); VCMI follows it. The second amplifier's output common mode sits at VCM late in
+phi2 (0.899 V at 20.45 us) but 27 mV above it late in phi1 (0.927 V at 20.95 us), the phase that the
+start-up row samples; the preset puts the outputs at VCM and the control at the replica's level,
+which matches phi2, so the phi1 common mode starts 22 mV low at the reset clock and converges by
+about 0.7 a clock. Neither is fixed yet (signoff/pending).
 
 Conversions after the first in one run
 --------------------------------------

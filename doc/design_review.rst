@@ -157,8 +157,12 @@ Review of the first cut
      - medium
      - Phase 1 and its step-1 and early members are held high in power-down, so every sampling
        plate stays tied; each CMFB's reference is a replica of its amplifier's sink in the same
-       model bins (cmref).
-     - Row startup on conv, whose every conversion starts from the rail state.
+       model bins (cmref). Not enough: at release VCM still falls 165 mV while the amplifiers'
+       outputs are tied to it in warm-up and returns over about 10 us, and the second output
+       common mode sits 27 mV above VCM late in phi1, away from its preset (design
+       failures, "Start-up after the plates were tied").
+     - Row startup on conv, whose every conversion starts from the rail state; still missed,
+       open in signoff/pending.
    * - R4
      - Generated output was committed, and a bench named in the configuration had no deck.
      - low
@@ -167,6 +171,9 @@ Review of the first cut
    * - R5
      - One conversion took 12 min on one thread and CI 65 min on 8 cores.
      - medium
-     - Conversions run as separate one-thread runs in parallel within each bench.
+     - Conversions run as separate one-thread runs, two at a time within each bench. The
+       trapezoid flipped the phase generator's mode flops, so the conversion and hold benches
+       integrate with gear at the default tolerance, which doubled the time of a conversion
+       (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending.
      - The README states the measured times.
 

@@ -37,7 +37,7 @@ d_cosim with Icarus Verilog, and its outputs enter the analog blocks through tra
 
 ![integ1 layout](doc/integ1_layout.png)
 
-The layout is 309.6 um by 285.1 um (0.088 mm2): transistor rows on the left, the common-centroid
+The layout is 309.6 um by 285.1 um (0.088 mm2; integ1.area_um2 = 88286 in the integ1 sign-off of the CI run of commit 2747884): transistor rows on the left, the common-centroid
 array of 1 pF units on the right (Ci1, Cs1, Cdac1 and the DAC's dummy pair for both sides in a 6 by 6
 core inside a ring of 28 grounded dummies), with the common-mode feedback caps below it. The picture
 is made by layout/png.py (`make png`) from the GDS that `make layout` builds.

@@ -41,25 +41,25 @@ setup:
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# the three configurations side by side; each one's verdict is printed, and any FAIL fails the target
+# the two configurations side by side; each one's verdict is printed, and any FAIL fails the target
 signoff: rtl layout
 	mkdir -p build
 	signoff run signoff/integ1.toml >build/signoff_integ1.log 2>&1 & integ1=$$!; \
-	signoff run signoff/crossings.toml >build/signoff_crossings.log 2>&1 & crossings=$$!; \
 	status=0; signoff run signoff/iadc.toml || status=1; \
 	wait $$integ1 || status=1; cat build/signoff_integ1.log; \
-	wait $$crossings || status=1; cat build/signoff_crossings.log; \
 	exit $$status
 
-# the short benches at the crossings of the specification's ranges, passives against transistors
+# the short benches at the crossings of the specification's ranges, run outside CI and recorded
 crossings: rtl
-	signoff run signoff/crossings.toml
+	signoff run sweeps/crossings.toml
 
 # the README's results table, from the run folders of the last `make signoff`
 results:
-	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml signoff/crossings.toml
+	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml sweeps/crossings.toml
 
+# the figures not met yet and the parts not built yet, printed after the verdicts
 test: unit signoff
+	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ FULL_SCALE_V = 1.8
 CODES_FULL_SCALE = 64512
 RESIDUE_INPUT_V = 0.36e-3
 BOW_INPUTS_V = (0.0, 0.3, 0.6)
+FUNCTION_INPUTS_V = (-0.6, 0.0, 0.3, 0.6)
 
 CONVERSION_FIELDS = ["input_v", "code", "ready", "start_us", "settle_margin_us", "settled_us",
                      "last_settled", "w1_first_mv", "w1_step2_mv", "w2_drift_mv", "w2_peak_v",
@@ -55,6 +56,10 @@ def has_input(conversions, input_v):
     return any(abs(c["input_v"] - input_v) < 1e-7 for c in conversions)
 
 
+def code_error(conversion):
+    return abs(conversion["code"] - ideal_code(conversion["input_v"]))
+
+
 def figures(conversions, bow=False):
     for conversion in conversions:
         if conversion["ready"] < 0.5:
@@ -62,9 +67,13 @@ def figures(conversions, bow=False):
         if conversion["code"] != round(conversion["code"]):
             raise RecordError(f"code {conversion['code']} is not an integer")
 
-    error = max(abs(c["code"] - ideal_code(c["input_v"])) for c in conversions)
-    result = {
-        "error_pct_fs": 100 * error / CODES_FULL_SCALE,
+    # the function rows hold the inputs of FUNCTION_INPUTS_V; the range row every input
+    function = [c for c in conversions if any(abs(c["input_v"] - v) < 1e-7 for v in FUNCTION_INPUTS_V)]
+    result = {}
+    if function:
+        result["error_pct_fs"] = 100 * max(code_error(c) for c in function) / CODES_FULL_SCALE
+    result.update({
+        "error_range_pct_fs": 100 * max(code_error(c) for c in conversions) / CODES_FULL_SCALE,
         "start_us": max(c["start_us"] for c in conversions),
         "settle_margin_us": min(c["settle_margin_us"] for c in conversions),
         "idd_active_ua": max(c["idd_active_ua"] for c in conversions),
@@ -72,7 +81,7 @@ def figures(conversions, bow=False):
         "w2_peak_v": max(c["w2_peak_v"] for c in conversions),
         "w2_drift_mv": max(c["w2_drift_mv"] for c in conversions),
         "w1_reset_mv": max(max(c["w1_first_mv"], c["w1_step2_mv"]) for c in conversions),
-    }
+    })
 
     if bow:
         zero, third, two_thirds = (code_at(conversions, v) for v in BOW_INPUTS_V)

@@ -1,10 +1,10 @@
 """Conversions of the whole macro, each its own ngspice run from a long power-down, and their figures.
 
 The controller runs in d_cosim, whose Icarus process does not restart on a second transient in the
-same ngspice session, so every conversion is a separate run, started in its own folder. Two runs go
-side by side at most: signoff already runs the corners and benches side by side, and four parallel
-conversions on top of that overfilled the cores and the memory (about 0.7 GB a run), while one at a
-time made a bench of four conversions the longest job of the whole sign-off.
+same ngspice session, so every conversion is a separate run, started in its own folder. Four runs go
+side by side at most, so that the seven conversions of a corner take two rounds: signoff already runs
+the corners and benches side by side, and with all seven at once the three corners' runs (about
+0.86 GB each) would come close to the machine's memory.
 """
 
 import argparse
@@ -19,7 +19,7 @@ import conv_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
-WORKERS = 2
+WORKERS = 4
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)

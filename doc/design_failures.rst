@@ -153,7 +153,7 @@ Mode flops of the phase generator flipped in long runs
 ------------------------------------------------------
 In integ2_hold the phase generator's hold and step-2 flops dropped to 0 on a clock edge and came
 back a clock later, so W2' integrated W1' or reset and jumped by 0.2 to 2 V. With 20 ns steps it
-happened at six of the eight crossings of signoff/crossings.toml and every clock from 16 us at 85 C,
+happened at six of the eight crossings of the crossings sweep and every clock from 16 us at 85 C,
 1.7 V; with 2 ns steps it still happened at 1.7 V, -40 C. The master node fell from 1.7 V to 0.2 V
 within one step of about 0.8 ns across the update edge while its D input and its keeper both stayed
 at 1.7 V. The flips follow the integration method: after every edge the

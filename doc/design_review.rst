@@ -94,8 +94,9 @@ Second review
      - Already handled by the scaling of the first review: the ideal equations now keep
        |W2| at or below 0.98 over ±0.9 V. Transistor conversions at ±0.8 V and output clipping in
        the model are still owed.
-     - conv_range converts ±0.8 V; the rows function_range and w2_swing hold its codes and its
-       peak W2'. Output clipping in the model is still owed (signoff/pending).
+     - conv converts ±0.8 V besides its function inputs; the rows function_range and w2_swing
+       hold those codes and the peak W2'. Output clipping in the model is still owed
+       (signoff/pending).
    * - 2
      - The inputs 0, 0.3 and ±0.6 V leave a zero residue, so a dead or sign-swapped step 2 passes
        every whole-circuit row.
@@ -103,7 +104,7 @@ Second review
      - conv adds a conversion at 0.36 mV, where the first step gives S1 = 0 and the code comes
        from the second step alone (ideally 12.9 codes), and holds its difference from the
        zero-input code to 10 to 16 codes.
-     - Row residue_step of the project's configuration, on conv_range.
+     - Row residue_step of the project's configuration, on conv.
    * - 3
      - All rows sit in one configuration of kind models, so the drawn first integrator would never
        be checked in DRC and LVS or simulated after extraction.
@@ -171,9 +172,12 @@ Review of the first cut
    * - R5
      - One conversion took 12 min on one thread and CI 65 min on 8 cores.
      - medium
-     - Conversions run as separate one-thread runs, two at a time within each bench. The
+     - Conversions run as separate one-thread runs, four at a time within each bench. The
        trapezoid flipped the phase generator's mode flops, so the conversion and hold benches
        integrate with gear at the default tolerance, which doubled the time of a conversion
-       (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending.
+       (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending. The function
+       and range conversions share one bench (seven conversions a corner instead of eight), and
+       the sweeps at the crossings of the supply and temperature ranges run outside CI
+       (sweeps/crossings.toml, `make crossings`), as the specification's sign-off section asks.
      - The README states the measured times.
 

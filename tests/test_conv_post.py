@@ -26,12 +26,22 @@ def ideal_lines():
     return [conversion(v, c) for v, c in codes.items()]
 
 
-def test_ideal_codes_give_no_bow_and_half_a_code_of_error(tmp_path):
+def test_ideal_codes_give_no_bow_and_a_tenth_of_a_code_of_range_error(tmp_path):
     result = conv_post.figures(conv_post.read_record(write(tmp_path, ideal_lines())), bow=True)
     assert result["bow_pct_fs"] == 0
-    # 0.36 mV is 12.9 codes, so the ideal code 13 is 0.098 codes off
-    assert result["error_pct_fs"] == pytest.approx(100 * 0.0975 / 64512, rel=1e-2)
+    # the function inputs sit on whole codes; 0.36 mV is 12.9 codes, so the ideal code 13 is 0.098
+    # codes off, which only the range error holds
+    assert result["error_pct_fs"] == pytest.approx(0, abs=1e-9)
+    assert result["error_range_pct_fs"] == pytest.approx(100 * 0.0975 / 64512, rel=1e-2)
     assert result["residue_codes"] == 13
+
+
+def test_the_function_error_leaves_out_the_range_ends(tmp_path):
+    codes = {-0.8: -28672 - 300, -0.6: -21504, 0.0: 0, 0.3: 10752 + 20, 0.6: 21504, 0.8: 28672}
+    result = conv_post.figures(conv_post.read_record(write(tmp_path, [conversion(v, c) for v, c in codes.items()])),
+                               bow=True)
+    assert result["error_pct_fs"] == pytest.approx(100 * 20 / 64512)
+    assert result["error_range_pct_fs"] == pytest.approx(100 * 300 / 64512)
 
 
 def test_bow_is_the_third_against_the_midpoint(tmp_path):
@@ -106,6 +116,7 @@ def test_a_range_record_has_no_bow_but_its_residue(tmp_path):
     result = conv_post.figures(conv_post.read_record(write(tmp_path, lines)))
     assert "bow_pct_fs" not in result
     assert result["residue_codes"] == 13
+    assert result["error_pct_fs"] == pytest.approx(100 * 2 / 64512)
 
 
 def test_the_garbled_record_fails():

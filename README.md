@@ -177,11 +177,15 @@ builds the controller):
 
     make convert
 
-Run the tests, then `signoff run` on each configuration in signoff/: the first integrator's, the
-whole macro's, and the crossings of the supply and temperature ranges with the passives at the
-other end from the transistors (signoff/crossings.toml):
+Run the tests, then `signoff run` on each configuration in signoff/ (the first integrator's and the
+whole macro's), and print signoff/pending, the list of what is not met or not built yet:
 
     make test
+
+The short benches at the crossings of the supply and temperature ranges (each corner's passives,
+and the passives at the other end from the transistors) are a sweep outside CI, as the
+specification's sign-off section asks: `make crossings` runs sweeps/crossings.toml, and its last
+run is recorded below.
 
 `make layout` builds build/gds/integ1.gds, which `make test` needs before `signoff run` because
 signoff builds nothing. `make results` writes the results table below from the run folders of the
@@ -189,7 +193,7 @@ last `make test`.
 
 Every conversion is its own one-thread ngspice run, started by benches/conv_run.py in its own folder,
 because the controller's co-simulation does not restart on a second transient in one session; a
-bench runs two of its conversions side by side at a time. Each starts powered down with the nodes that still float
+bench runs four of its conversions side by side at a time. Each starts powered down with the nodes that still float
 there at a rail and releases power-down 1 ns before a rising clock edge. The shared bench conditions
 (sources and their impedances, clock, controller bridges) are in benches/macro_conditions.inc.
 
@@ -210,5 +214,6 @@ three configurations side by side, against the aim of an hour; the 27 conversion
 | rtl/ | controller: synchroniser, clock gate, sequencer, accumulators and combiner |
 | benches/ | ngspice decks, the bench conditions of the whole macro, and the conversion runner with its measurement |
 | signoff/ | configuration, the locked limits and the pending list |
+| sweeps/ | the configuration of the sweep at the crossings of the supply and temperature ranges, run outside CI |
 | tests/ | unit tests of the measurement and the conversion runner, the controller's Icarus self-check, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review and design failures |

@@ -6,7 +6,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 GDS := build/gds/integ1.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout png convert unit signoff crossings results test clean
+.PHONY: all setup rtl layout png convert unit signoff crossings sweeps results test clean
 
 all: rtl layout
 
@@ -53,9 +53,13 @@ signoff: rtl layout
 crossings: rtl
 	signoff run sweeps/crossings.toml
 
+# the conversions too long for CI (ends of the range, long reference leads), run outside it and recorded
+sweeps: rtl layout
+	signoff run sweeps/conversions.toml
+
 # the README's results table, from the run folders of the last `make signoff`
 results:
-	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml sweeps/crossings.toml
+	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml sweeps/conversions.toml sweeps/crossings.toml
 
 # the figures not met yet and the parts not built yet, printed after the verdicts
 test: unit signoff

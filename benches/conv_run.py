@@ -1,10 +1,9 @@
 """Conversions of the whole macro, each its own ngspice run from a long power-down, and their figures.
 
 The controller runs in d_cosim, whose Icarus process does not restart on a second transient in the
-same ngspice session, so every conversion is a separate run, started in its own folder. Four runs go
-side by side at most, so that the seven conversions of a corner take two rounds: signoff already runs
-the corners and benches side by side, and with all seven at once the three corners' runs (about
-0.86 GB each) would come close to the machine's memory.
+same ngspice session, so every conversion is a separate run, started in its own folder. The five
+conversions of a corner in CI run side by side (about 0.86 GB each, fifteen for the three corners
+that signoff runs beside each other).
 """
 
 import argparse
@@ -19,7 +18,7 @@ import conv_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
-WORKERS = 4
+WORKERS = 5
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)

@@ -84,6 +84,35 @@ to about 8 min, but at that tolerance the mode flops flipped (see below); with g
 tolerance a conversion of 0 V at tt takes 1012 s of CPU, against the 6 min aim, open in
 signoff/pending.
 
+Where the time of a conversion goes
+-----------------------------------
+A profile of the first 20 us of a conversion at tt (the CI deck of commit 2747884 with ``rusage
+all``, one thread) took 245 s: 18150 time points, of which 5202 were rejected, and 66310 Newton
+iterations; loading the devices took 183 s, factoring 22 s. The macro has 845 MOSFETs (phase
+generator 382, integ1 extracted 195, quantizer 114, integ2 110). In a clock of the run from 5.5 to
+12 us, about 660 of its 725 points fall in the 40 to 60 ns after each clock edge, where the gates
+switch and the amplifiers slew; the rest of the clock runs at the 20 ns step. Options tried on
+the first 12 or 20 us of the same deck, one at a time:
+
+- a truncation tolerance of 1, 3 or 14 and ``itl4 = 30`` left the points and iterations unchanged,
+  so the step there is not set by the truncation test;
+- ``reltol = 2e-3`` cut the iterations by 13 % and the run by 18 %, not taken (a coarser tolerance
+  on a 0.03 % FS row);
+- ``bypass = 1`` (device evaluation skipped while its terminal voltages stand still) cut the load
+  time by 31 % and the run by 23 %, but moved whole conversions: at ff_hot 0 V from 106 to 87,
+  0.3 V from 10813 to 10791 and 0.6 V from 21558 to 21533 (the bow stayed at 19 codes), at tt
+  0.3 V from 10813 to 10799. A solver option that moves codes by 25 is not taken.
+- integ2_hold with 20 ns steps and ``bypass = 1``: W2' moved 1.3 V over step 2 at tt and 0.29 V at
+  tt, 1.7 V, -40 C, jumps of the size that the mode-flop flips gave (their waveforms were not
+  examined), so that bench keeps its 2 ns steps and no bypass.
+
+The cost is in the number of devices switching at each edge and in the per-device evaluation of
+the kit's models, neither of which a solver option removes without moving the codes. The run time
+row stays open in signoff/pending; CI keeps its time by running seven conversions a corner
+instead of eight (the function and range benches both converted 0 V) and by moving the sweep at
+the crossings of the supply and temperature ranges out of CI, as the specification's sign-off
+section asks.
+
 Ladder taps at wake-up
 ----------------------
 The first phase after power-down pulled VCM from 0.9 V to 0.63 V, because the plates left floating

@@ -44,7 +44,8 @@ First review
        clock.
      - dac_tran prints the reference charge per clock for D = +1, 0 and -1 (run). The bench conv_rref
        converts 0, 0.3 and 0.6 V with 1 kohm in each reference lead, and the row
-       bow_reference_leads holds its bow to the bow limit at tt. The 2 kohm case is not run.
+       bow_reference_leads holds its bow to the bow limit at tt; it is part of the conversion sweep
+       outside CI (sweeps/conversions.toml, ``make sweeps``). The 2 kohm case is not run.
    * - 4
      - RST, HOLD or STEP2 one clock early or late at clocks 64 to 66 costs up to 0.025% FS and can
        pass every row.
@@ -94,8 +95,9 @@ Second review
      - Already handled by the scaling of the first review: the ideal equations now keep
        |W2| at or below 0.98 over ±0.9 V. Transistor conversions at ±0.8 V and output clipping in
        the model are still owed.
-     - conv converts ±0.8 V besides its function inputs; the rows function_range and w2_swing
-       hold those codes and the peak W2'. Output clipping in the model is still owed
+     - conv_range of the conversion sweep outside CI (sweeps/conversions.toml, ``make sweeps``)
+       converts ±0.8 V; its rows function_range and w2_swing hold those codes and the peak W2',
+       and its last run is recorded in the README. Output clipping in the model is still owed
        (signoff/pending).
    * - 2
      - The inputs 0, 0.3 and ±0.6 V leave a zero residue, so a dead or sign-swapped step 2 passes
@@ -175,9 +177,10 @@ Review of the first cut
      - Conversions run as separate one-thread runs, four at a time within each bench. The
        trapezoid flipped the phase generator's mode flops, so the conversion and hold benches
        integrate with gear at the default tolerance, which doubled the time of a conversion
-       (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending. The function
-       and range conversions share one bench (seven conversions a corner instead of eight), and
-       the sweeps at the crossings of the supply and temperature ranges run outside CI
-       (sweeps/crossings.toml, `make crossings`), as the specification's sign-off section asks.
+       (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending. CI converts
+       five inputs a corner (function, bow and residue inputs); the ends of the range and the
+       reference-lead case are a sweep outside CI (sweeps/conversions.toml, ``make sweeps``), and
+       so are the crossings of the supply and temperature ranges (sweeps/crossings.toml,
+       ``make crossings``), as the specification's sign-off section allows for longer sweeps.
      - The README states the measured times.
 

@@ -185,7 +185,9 @@ whole macro's), and print signoff/pending, the list of what is not met or not bu
 The short benches at the crossings of the supply and temperature ranges (each corner's passives,
 and the passives at the other end from the transistors) are a sweep outside CI, as the
 specification's sign-off section asks: `make crossings` runs sweeps/crossings.toml, and its last
-run is recorded below.
+run is recorded below. The conversions too long for CI, at the ends of the range (±0.8 V) and with
+1 kohm reference leads, are the sweep sweeps/conversions.toml, run by `make sweeps` and recorded
+below too.
 
 `make layout` builds build/gds/integ1.gds, which `make test` needs before `signoff run` because
 signoff builds nothing. `make results` writes the results table below from the run folders of the

@@ -108,10 +108,13 @@ the first 12 or 20 us of the same deck, one at a time:
 
 The cost is in the number of devices switching at each edge and in the per-device evaluation of
 the kit's models, neither of which a solver option removes without moving the codes. The run time
-row stays open in signoff/pending; CI keeps its time by running seven conversions a corner
-instead of eight (the function and range benches both converted 0 V) and by moving the sweep at
-the crossings of the supply and temperature ranges out of CI, as the specification's sign-off
-section asks.
+row stays open in signoff/pending. CI with seven conversions a corner and three with long
+reference leads took 5908 s (CI run of ca332ac): side by side, a conversion took 1.6 to 2 times
+its CPU time alone, and integ2_hold ran past signoff's time-out. CI now converts five inputs a
+corner (function, bow and residue), fifteen side by side, which took 4579 s (CI run of acb21e8,
+where integ2_hold again ran past the time-out); the range ends and the reference-lead case are a
+sweep outside CI, and so are the crossings of the supply and temperature ranges, as the
+specification's sign-off section allows for longer sweeps.
 
 Ladder taps at wake-up
 ----------------------

@@ -44,12 +44,14 @@ is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Figures from the CI run of commit 2747884 (`.ci/run` on a clean clone); each cell is the worst of
-that corner's runs (at the crossings for the rows with ranges). "extracted integ1" means the bench
-simulated the extracted first integrator with the other blocks as schematics. integ1_offset reads
-"no value" because its figure comes from a sampled run that the table's reader does not parse; the
-row itself passed. The hold ranges at tt read 111 mV from a run in which the mode flops flipped
-(see doc/design_failures.rst); those rows stand in signoff/pending.
+Figures from the CI run of commit acb21e8 (`.ci/run` on a clean clone, exit 0 after 4579 s); each
+cell is the worst of that corner's runs. "extracted integ1" means the bench simulated the extracted
+first integrator with the other blocks as schematics. integ1_offset reads "no value" because its
+figure comes from a sampled run that the table's reader does not parse; the row itself passed
+(3-sigma 1.10 mV in the same run). hold_error and hold_drift read "no value": in that run
+integ2_hold ran past signoff's 30-minute time-out at all three corners beside the fifteen
+conversions, so those rows were not measured; their last figures (CI run of 2747884) are in
+signoff/pending.
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
 iadc (signoff/iadc.toml), verdict OPEN:
@@ -57,13 +59,8 @@ iadc (signoff/iadc.toml), verdict OPEN:
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
 | residue_step | 10 to 16 codes | extracted integ1 | 13 | 12 | 13 | pass |
-| function_range | at most 1 % FS | extracted integ1 | 0.1628 | 0.1814 | 0.1659 | pass |
-| w2_swing | at most 0.7 V | extracted integ1 | 0.5276 | 0.5161 | 0.5419 | pass |
-| bow_reference_leads | at most 0.03 % FS | extracted integ1 | 0.01473 |  |  | pass |
-| hold_error | at most 1 mV | extracted integ1 | 9.236 | 11 | 9.081 | fail |
-| hold_drift | at most 1 mV | extracted integ1 | 4.314 | 3.51 | 5.259 | fail |
-| hold_error_ranges (1.7 to 1.9 V, -40 to 85 C) | at most 1 mV | extracted integ1 | 111.1 | 16.23 | 9.344 | fail |
-| hold_drift_ranges (1.7 to 1.9 V, -40 to 85 C) | at most 1 mV | extracted integ1 | 108.6 | 3.51 | 6.038 | fail |
+| hold_error | at most 1 mV | extracted integ1 | no value | no value | no value | error |
+| hold_drift | at most 1 mV | extracted integ1 | no value | no value | no value | error |
 | ota1_saturation | at least 50 mV | extracted integ1 | 109.3 | 134.7 | 57.82 | pass |
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
 | ota1_crossing | at least 4.3 MHz | extracted integ1 | 3.278 | 3.685 | 3.157 | fail |
@@ -72,18 +69,6 @@ iadc (signoff/iadc.toml), verdict OPEN:
 | ota2_loop_gain | at least 45.9 dB | extracted integ1 | 61.71 | 63.08 | 58.53 | pass |
 | ota2_gain | at least 55 dB | extracted integ1 | 75.78 | 76.65 | 72.13 | pass |
 | ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.603 | 2.936 | 2.426 | pass |
-| ota1_saturation_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 50 mV | extracted integ1 | 90.6 | 118.1 | 57.82 | pass |
-| ota1_loop_gain_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 64.8 dB | extracted integ1 | 67.43 | 68.77 | 65.12 | pass |
-| ota1_crossing_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 4.3 MHz | extracted integ1 | 2.875 | 2.628 | 3.157 | fail |
-| ota1_gain_swing_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 70 dB | extracted integ1 | 51.47 | 51.67 | 51.08 | fail |
-| ota2_saturation_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 50 mV | extracted integ1 | 88.76 | 115.6 | 56.54 | pass |
-| ota2_loop_gain_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 45.9 dB | extracted integ1 | 58.08 | 59.76 | 55.59 | pass |
-| ota2_gain_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 55 dB | extracted integ1 | 72.32 | 73.5 | 70.1 | pass |
-| ota2_crossing_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 1.9 MHz | extracted integ1 | 2.318 | 2.208 | 2.426 | pass |
-| ota1_pm_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 60 deg | extracted integ1 | 74.56 | 75.91 | 73.26 | pass |
-| ota1_cm_pm_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 45 deg | extracted integ1 | 87.75 | 88.18 | 87.39 | pass |
-| ota2_pm_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 60 deg | extracted integ1 | 65.7 | 67 | 64.52 | pass |
-| ota2_cm_pm_ranges (1.7 to 1.9 V, -40 to 85 C) | at least 45 deg | extracted integ1 | 86.7 | 86.29 | 86.79 | pass |
 | bow | at most 0.03 % FS | extracted integ1 | 0.00155 | 0.0007751 | 0.02945 | pass |
 | bow_typical | at most 0.015 % FS | extracted integ1 | 0.00155 |  |  | pass |
 | wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
@@ -117,40 +102,55 @@ integ1 (signoff/integ1.toml), verdict PASS:
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
 | ota1_pm | at least 60 deg | extracted integ1 | 74.72 | 77.91 | 73.54 | pass |
 
-crossings (signoff/crossings.toml), verdict OPEN:
-
-| row | limit | source | ss_lowrc | ff_highrc | verdict |
-|---|---|---|---|---|---|
-| ota1_pm (1.7 to 1.9 V, -40 to 85 C) | at least 60 deg | schematic | 73.56 | 74.7 | pass |
-| ota1_cm_pm (1.7 to 1.9 V, -40 to 85 C) | at least 45 deg | schematic | 87.52 | 86.96 | pass |
-| ota1_sat (1.7 to 1.9 V, -40 to 85 C) | at least 50 mV | schematic | 32.39 | 150.2 | fail |
-| ota1_gain (1.7 to 1.9 V, -40 to 85 C) | at least 64.8 dB | schematic | 64.28 | 69.36 | fail |
-| ota2_pm (1.7 to 1.9 V, -40 to 85 C) | at least 60 deg | schematic | 65.39 | 64.4 | pass |
-| ota2_cm_pm (1.7 to 1.9 V, -40 to 85 C) | at least 45 deg | schematic | 86.91 | 85.82 | pass |
-| ota2_sat (1.7 to 1.9 V, -40 to 85 C) | at least 50 mV | schematic | 28.63 | 149.3 | fail |
-| ota2_gain (1.7 to 1.9 V, -40 to 85 C) | at least 45.9 dB | schematic | 54.77 | 59.07 | pass |
-| hold_error (1.7 to 1.9 V, -40 to 85 C) | at most 1 mV | schematic | 7.687 | 21.52 | error |
-| hold_drift (1.7 to 1.9 V, -40 to 85 C) | at most 1 mV | schematic | 5.895 | 15.63 | error |
-| comparator_delay_1mv (1.7 to 1.9 V, -40 to 85 C) | at most 10 ns | schematic | 4.11 | 2.742 | pass |
-| comparator_delay_10mv (1.7 to 1.9 V, -40 to 85 C) | at most 10 ns | schematic | 3.778 | 2.475 | pass |
-| bias_current (1.7 to 1.9 V, -40 to 85 C) | 15.75 to 19.25 uA | schematic | 17.1 | 17.09 | pass |
-| bias_start (1.7 to 1.9 V, -40 to 85 C) | at least 2.5 uA | schematic | 6.83 | 6.309 | pass |
-| bias_settle (1.7 to 1.9 V, -40 to 85 C) | at most 3 us | schematic | 2.594 | 2.25 | pass |
-| ladder_taps (1.7 to 1.9 V, -40 to 85 C) | at most 1000 uV | schematic | 0.04862 | 0.206 | pass |
-| ladder_threshold_step (1.7 to 1.9 V, -40 to 85 C) | at most 1 mV | schematic | 0.3264 | 0.4086 | pass |
-| ladder_threshold_shift (1.7 to 1.9 V, -40 to 85 C) | -1 to 1 mV | schematic | -0.3241 | -0.3941 | pass |
-| phases_gap (1.7 to 1.9 V, -40 to 85 C) | at least 2 ns | schematic | 10.35 | 8.03 | pass |
-| phases_early (1.7 to 1.9 V, -40 to 85 C) | at least 2 ns | schematic | 3.526 | 2.82 | pass |
-| phases_edge (1.7 to 1.9 V, -40 to 85 C) | at most 2 ns | schematic | 1.5 | 1.543 | pass |
-| phases_mode_after_p2 (1.7 to 1.9 V, -40 to 85 C) | at least 0 ns | schematic | 3.831 | 2.843 | pass |
-| phases_mode_before_p1 (1.7 to 1.9 V, -40 to 85 C) | at least 0 ns | schematic | 6.459 | 5.222 | pass |
-| phases_mode_edges (1.7 to 1.9 V, -40 to 85 C) | at least 1 | schematic | 1 | 1 | pass |
-| phases_modes (1.7 to 1.9 V, -40 to 85 C) | at least 1 | schematic | 1 | 1 | pass |
-| phases_power_down (1.7 to 1.9 V, -40 to 85 C) | at least 1 | schematic | 1 | 1 | pass |
-| phases_release (1.7 to 1.9 V, -40 to 85 C) | at least 1 | schematic | 1 | 1 | pass |
-| tgate_ron (1.7 to 1.9 V, -40 to 85 C) | at most 4400 ohm | schematic | 3619 | 1085 | pass |
-
 <!-- end of results -->
+
+## Sweeps outside CI
+
+These runs are too long for CI and are make targets; their last results are recorded here, failures
+too. Neither sweep has been run in its present configuration yet: the figures below come from
+earlier CI runs in which the same benches, on the same circuits, still ran inside CI.
+
+Conversion sweep (sweeps/conversions.toml, `make sweeps`), extracted integ1, from the CI run of
+commit ca332ac (`.ci/run` on a clean clone), where conv converted these inputs with the others:
+
+| row | limit | tt | ss_cold | ff_hot | verdict |
+|---|---|---|---|---|---|
+| function_range (codes at -0.8 and 0.8 V) | at most 1 % FS | 0.1628 (-28567, 28671) | 0.1814 (-28555, 28659) | 0.1659 (-28565, 28718) | pass |
+| w2_swing (peak W2' over the seven conversions from -0.8 to 0.8 V) | at most 0.7 V | 0.5276 | 0.5161 | 0.5419 | pass |
+| bow_reference_leads (1 kohm leads; codes 96, 11251, 22425) | at most 0.03 % FS | 0.01473 | not run | not run | pass |
+
+Crossings sweep (sweeps/crossings.toml, `make crossings`). Its rows at the crossings of the tt,
+ss and ff corners (each with its own passives) were last run as ranges rows of the whole-macro
+configuration, and its rows at the corners with the passives opposite as signoff/crossings.toml,
+both in the CI run of commit 2747884 (worst of the four supply and temperature crossings; "sch."
+is the schematic integ1). The rows ota1_crossing, ota1_gain_swing, ota2_amp_gain and ota2_crossing
+have not been run at ss_lowrc and ff_highrc.
+
+| row | limit | tt | ss_highrc | ff_lowrc | ss_lowrc (sch.) | ff_highrc (sch.) | verdict |
+|---|---|---|---|---|---|---|---|
+| hold_error | at most 1 mV | 111.1 | 16.23 | 9.344 | 7.687 | 21.52 | fail |
+| hold_drift | at most 1 mV | 108.6 | 3.51 | 6.038 | 5.895 | 15.63 | fail |
+| ota1_sat | at least 50 mV | 90.6 | 118.1 | 57.82 | 32.39 | 150.2 | fail |
+| ota1_gain (loop gain) | at least 64.8 dB | 67.43 | 68.77 | 65.12 | 64.28 | 69.36 | fail |
+| ota1_crossing | at least 4.3 MHz | 2.875 | 2.628 | 3.157 | not run | not run | fail |
+| ota1_gain_swing | at least 70 dB | 51.47 | 51.67 | 51.08 | not run | not run | fail |
+| ota1_pm | at least 60 deg | 74.56 | 75.91 | 73.26 | 73.56 | 74.7 | pass |
+| ota1_cm_pm | at least 45 deg | 87.75 | 88.18 | 87.39 | 87.52 | 86.96 | pass |
+| ota2_sat | at least 50 mV | 88.76 | 115.6 | 56.54 | 28.63 | 149.3 | fail |
+| ota2_gain (loop gain) | at least 45.9 dB | 58.08 | 59.76 | 55.59 | 54.77 | 59.07 | pass |
+| ota2_amp_gain | at least 55 dB | 72.32 | 73.5 | 70.1 | not run | not run | pass where run |
+| ota2_crossing | at least 1.9 MHz | 2.318 | 2.208 | 2.426 | not run | not run | pass where run |
+| ota2_pm | at least 60 deg | 65.7 | 67 | 64.52 | 65.39 | 64.4 | pass |
+| ota2_cm_pm | at least 45 deg | 86.7 | 86.29 | 86.79 | 86.91 | 85.82 | pass |
+
+In that run 2 of the 8 hold runs at ss_lowrc and ff_highrc (ff_highrc at -40 C, 1.7 V among
+them) ran past the 30-minute time-out and gave no value; the sweep's entry for that bench now has
+`minutes = 30`, which in the CI run of acb21e8 did not lengthen the same cut in the whole-macro
+configuration. The hold rows at tt read 111 mV from the crossing at 1.7 V, -40 C, where the mode flops flipped
+even under gear (doc/design_failures.rst). The block benches of the sweep (comparator, bias,
+ladder, phase generator, switch) passed at ss_lowrc and ff_highrc in that run and have not been
+run at the other three corners of the sweep. Every failure stands in signoff/pending.
+
 
 ## Pins
 
@@ -203,9 +203,10 @@ Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gea
 the default truncation tolerance, with the extracted integ1; measured with /usr/bin/time while two
 other conversions ran beside it), against 6 min. The trapezoid took 812 s but flips the phase
 generator's mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long
-runs"). A bench of four conversions therefore runs over 30 min at a corner; both figures stand in
-signoff/pending. `.ci/run` on a clean clone of commit 2747884 took 6831 s (114 min) on 8 cores with the
-three configurations side by side, against the aim of an hour; the 27 conversions are most of it.
+runs"). In CI the fifteen conversions run side by side and each took about 2000 s of CPU there
+(CI run of acb21e8). `.ci/run` on a clean clone of commit acb21e8 took 4579 s (76 min) on 8 cores,
+against the specification's aim of 30 minutes; the CI run of ca332ac, with seven conversions a
+corner and three with long reference leads, took 5908 s. Both figures stand in signoff/pending.
 
 ## Layout of the repository
 

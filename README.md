@@ -200,11 +200,12 @@ there at a rail and releases power-down 1 ns before a rising clock edge. The sha
 (sources and their impedances, clock, controller bridges) are in benches/macro_conditions.inc.
 
 Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
-the default truncation tolerance, with the extracted integ1; measured with /usr/bin/time while two
-other conversions ran beside it), against 6 min. The trapezoid took 812 s but flips the phase
+the default truncation tolerance, with the extracted integ1; a single run outside CI of the decks of
+commit 2747884, measured with /usr/bin/time while two other conversions ran beside it), against
+6 min. The trapezoid took 812 s but flips the phase
 generator's mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long
-runs"). In CI the fifteen conversions run side by side and each took about 2000 s of CPU there
-(CI run of acb21e8). `.ci/run` on a clean clone of commit acb21e8 took 4579 s (76 min) on 8 cores,
+runs"). In CI the fifteen conversions run side by side; each had used 1980 to 2005 s of CPU at the
+last reading of the process table, a few minutes before the CI run of acb21e8 ended. `.ci/run` on a clean clone of commit acb21e8 took 4579 s (76 min) on 8 cores,
 against the specification's aim of 30 minutes; the CI run of ca332ac, with seven conversions a
 corner and three with long reference leads, took 5908 s. Both figures stand in signoff/pending.
 

@@ -202,7 +202,7 @@ there at a rail and releases power-down 1 ns before a rising clock edge. The sha
 Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
 the default truncation tolerance, with the extracted integ1; a single run outside CI of the decks of
 commit 2747884, measured with /usr/bin/time while two other conversions ran beside it), against
-6 min. The trapezoid took 812 s but flips the phase
+6 min. The trapezoid took 812 s in the same kind of run but flips the phase
 generator's mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long
 runs"). In CI the fifteen conversions run side by side; each had used 1980 to 2005 s of CPU at the
 last reading of the process table, a few minutes before the CI run of acb21e8 ended. `.ci/run` on a clean clone of commit acb21e8 took 4579 s (76 min) on 8 cores,

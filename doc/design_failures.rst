@@ -344,3 +344,8 @@ Bench failures
   the mode flops tipped at 19.0 us, the held value jumped 450 mV, and the model's INL read 0.037 %
   FS. The model now reads the clocks before a step-1 phase returns or the held value jumps by more
   than 50 mV, and prints how many it read and whether a flip ended them.
+- The model's short hold run replaced everything from the hold bench's save line to its end, and with
+  it the bench's gear option, so it integrated with the plain trapezoid; that is where its mode flops
+  tipped at ss_cold and ff_hot. It now replaces the save line and the control block only. With gear
+  (single model runs at ss_cold and ff_hot) it read all ten step-2 clocks with no flip, and the INL read
+  0.0077 and 0.0076 % FS.

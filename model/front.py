@@ -20,8 +20,8 @@ STOP_US = 21
 FLIP_V = 0.05
 VECTORS = ["v(w2p)", "v(w2n)", "v(p1s1)", "v(p1s2)", "v(p1a)", "v(p2)", "v(inp)", "v(inn)", "v(dh)", "v(dl)",
            "i(vrefp)", "i(vrefn)"]
-CONTROL = f""".save {' '.join(VECTORS)}
-.control
+SAVE = f".save {' '.join(VECTORS)}"
+CONTROL = f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -46,7 +46,8 @@ def source_value(text, pattern):
 
 
 def run(folder, header, netlist):
-    edits = [(r"^\.save .*?^\.end\s*$", CONTROL)]
+    # the deck's own options (gear integration) stay: under the plain trapezoid the mode flops tipped
+    edits = [(r"^\.save .*?$", SAVE), (r"^\.control.*?^\.end\s*$", CONTROL)]
     blocks.run(folder, DECK, header, netlist, edits, names=["front_points"])
     text = DECK.read_text()
     bench = dict(input_v=source_value(text, r"^vinp inp_src 0 (\S+)") - source_value(text, r"^vinn inn_src 0 (\S+)"),

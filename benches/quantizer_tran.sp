@@ -8,7 +8,7 @@ rrefp refp_source refp 100
 rrefn refn_source refn 100
 crefp refp 0 100n
 crefn refn 0 100n
-xladder refp refn 0 vcm vcmi vcmref thp thn ladder
+xladder refp refn 0 vcm vcmi thp thn ladder
 
 * clock index, 12-clock segments and the scanned loop input y
 * the index steps 0.7 us into each clock, inside phi2; two warm-up clocks come first

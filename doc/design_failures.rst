@@ -252,8 +252,20 @@ of 0.0047 % FS (3 codes) at tt.
 Powered-down current at ff_hot
 ------------------------------
 The conversions of the layout change above read 3.41 uA powered down at ff_hot, against 0.027 uA at
-tt and 0.008 uA at ss_cold. The specification's 0.5 uA row holds at the typical corner only, and the
-leaking device has not been found yet; it stands in signoff/pending.
+tt and 0.008 uA at ss_cold. The specification's 0.5 uA row holds at the typical corner only.
+
+A powered-down deck of the whole macro (the conversion bench held in power-down, each block's supply
+through its own 0 V source, every device's current saved) read 3.41 uA at ff_hot, 0.027 uA at tt and
+0.008 uA at ss_cold, as the conversions did. No bias device carries current and every net that
+power-down pulls to a rail is at its rail. The current is the subthreshold leakage of the off
+pfet_01v8 devices at L = 0.15 in the static logic: the phase generator 2.2 uA, the quantizer 0.67 uA
+and the DAC decoder in the drawn first integrator 0.50 uA at ff_hot. One such device of 1 um width
+leaks 0.32 nA at tt and 48 nA at ff_hot with Vgs = 0 (the hvt pfet 76 pA at ff_hot). In a copy with
+every pfet of the phase generator, comparator and quantizer made hvt, the macro drew 0.55 uA at ff_hot
+and 4.2 nA at tt, almost all of it the DAC decoder, while the phase generator's edges slowed by 0.2 to
+0.6 ns and its gap by 1.2 to 3.6 ns. That change was not kept, because the specification bounds this
+current at tt only and the slower phase generator would need the conversions again. The datasheet
+gives the figure at every corner.
 
 Start-up, third attempt
 -----------------------

@@ -105,8 +105,10 @@ linearity; the bow with 2 kohm was not run.
 Reference current is not included. The analog currents come from the conversion transients (extracted
 integ1), the controller's from the power report of the routed netlist with the activity of a
 gate-level simulation of conversions and of power-down. Powered down, the macro drew 0.008 uA at
-ss_cold and 3.42 uA at ff_hot in the same run; the specification bounds the powered-down
-current at the typical corner only, and the current at ff_hot is open in signoff/pending.
+ss_cold and 3.42 uA at ff_hot in the same run. The specification bounds the powered-down
+current at the typical corner only. At ff_hot it is the subthreshold leakage of the logic's
+regular-vt pfets (phase generator 2.2 uA, quantizer 0.67 uA, DAC decoder 0.50 uA, from a run of the
+conversion bench held in power-down with each block's supply apart, outside CI).
 
 ## Linearity and noise
 

@@ -66,10 +66,15 @@ xquantizer vdd 0 inp inn w1p w1n w2p w2n vcm thp thn p1s1 p1s1b p1s2 p1s2b p2 p2
 xcdh dh 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcdl dl 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* gear at a 0.2 ns step. At ff_hot a decision takes about 1 ns, and with the trapezoid at a 1 ns step the
+* latch nodes rang from step to step, so decisions came out reversed or with both outputs low. Gear at 1 ns
+* still moved some thresholds by one step of y.
+.options method=gear
+
 .control
 set num_threads=1
 save dh dl y vdd
-tran 1n 122u
+tran 0.2n 122u
 let half = 0.5*v(vdd)[0]
 
 * first clock of each segment at which the expected output is set, threshold midway below it

@@ -290,6 +290,32 @@ step falls to 0.07 to 0.11 mV at tt, so it is mostly the solver's absolute toler
 ff_hot 1.2 mV a clock remains (switch leakage at 85 C is the suspect, not yet tested). Neither
 change was kept; joining the DAC plates inside the first integrator is the fix still open.
 
+First amplifier crossing and gain over the swing
+------------------------------------------------
+On the extracted integ1 the phi2 crossing of the first loop was 3.16 to 3.69 MHz against 4.3 MHz and
+the amplifier's gain with the outputs 0.35 V either side of their common mode 64.8 to 67.1 dB against
+70 dB (CI run of commit 9a805a6). The schematic's operating point (ota1_loop) showed two causes.
+
+- The pmos cascodes ran out of drain voltage at the swing. vbpc from the weak bias diode sat at
+  0.74 V at tt, so the fold node stood at 1.42 V, and with an output at 1.25 V the cascodes kept
+  28 mV (tt), 24 mV (ss_cold) and 51 mV (ff_hot) over Vdsat, while the sources had 160 to 240 mV to
+  spare. The bias diode went from l=4 to l=2.75 (vbpc 0.84 V at tt) and the cascodes from w=6 to
+  w=12, with the common-mode reference replicas following; the cascodes then keep 84 to 136 mV at the
+  swing. A diode of l=2.5 gave more gain but cost the second amplifier's phase margin (59.4 deg), whose
+  sources lose the same headroom.
+- The input pair ran at gm/Id of 21 (moderate inversion) and 11 uA a side. The tail went from 9 to 13
+  units (32.5 uA) and the sources from 10 to 12 units a side, so that each sink keeps the 5.5 units
+  the common-mode replica assumes, and the pair went from w=80 l=3 to w=120 l=2 at the same area. A tail
+  of 12 units left the sinks off that ratio and the saturation margin at ff_hot fell to 44.9 mV.
+
+On the extracted integ1 (single runs of ota1_loop, ota2_loop, bias_op and ota1_ac at the three corners)
+the crossing became 4.92, 5.96 and 4.70 MHz and the gain over the swing 72.7, 71.2 and 72.2 dB, while
+ota1_pm fell from 73.5 to 68.0 deg at ff_hot and ota2_pm to 62.0, 64.6 and 61.7 deg. OTA1 draws
+58.9 uA at tt (49.0 before). The tail now exceeds one side's sources, so a fully steered pair pulls
+that fold node down and its cascode turns off until the pair returns; the conversions cover it. The
+layout rows of the pair are now BAABBAABBAAB in both rows, since the complementary order crossed the
+stubs of the next channel, and integ1 grew from 89030 to 93443 um2.
+
 Controller clock tree in power-down
 -----------------------------------
 In the first runs of the stock flow the clock tree put about ten buffers on the ungated clock ahead
@@ -361,3 +387,9 @@ Bench failures
   tipped at ss_cold and ff_hot. It now replaces the save line and the control block only. With gear
   (single model runs at ss_cold and ff_hot) it read all ten step-2 clocks with no flip, and the INL read
   0.0077 and 0.0076 % FS.
+- The quantizer bench had kept an eight-net ladder instance after the ladder lost its common-mode
+  reference pin, so ngspice refused the deck and, since no row read it, no run failed. Run again, it
+  gave 46 wrong decisions at ff_hot: with the trapezoid at a 1 ns step the comparator's latch nodes
+  rang from step to step through a decision that takes about 1 ns there, and decisions came out
+  reversed or with both outputs low. With gear at a 0.2 ns step it gives thresholds of ±0.48 to
+  ±0.52 and no wrong decision at the three corners, and the row quantizer_decisions now reads it.

@@ -117,6 +117,10 @@ def main():
     except KeyError as missing:
         print(f"conv_run: {missing} is not set; run it as a signoff command bench", file=sys.stderr)
         return 1
+    controller = ROOT / "build" / "rtl" / "iadc_ctrl.vvp"
+    if not controller.is_file():
+        print(f"conv_run: {controller} is missing; build the controller with `make rtl`", file=sys.stderr)
+        return 1
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             jobs = [pool.submit(convert, folder / f"conversion{index}", input_v, args.rref, header, netlist)

@@ -81,12 +81,12 @@ evbnc cvbnc 0 vbnc 0 1
 evbp cvbp 0 vbp 0 1
 evbpc cvbpc 0 vbpc 0 1
 vrail rail 0 {vdd}
-xrinp rail csump ctail 0 sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xrinn rail csumn ctail 0 sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xrinp rail csump ctail 0 sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xrinn rail csumn ctail 0 sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xrtail rail cvbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsrc 0 cvbp rail rail sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrpcasp 0 cvbpc cfoldp rail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrpcasn 0 cvbpc cfoldn rail sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpcasp 0 cvbpc cfoldp rail sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrpcasn 0 cvbpc cfoldn rail sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrncasp rail cvbnc csinkp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrncasn rail cvbnc csinkn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsink rail ccmc 0 0 sky130_fd_pr__nfet_01v8_lvt w=21 l=8.5 ad=6.09 as=6.09 pd=42.58 ps=42.58

@@ -213,9 +213,20 @@ costs about twice the CPU time of the trapezoid at a tolerance of 3. That the fl
 numerical ringing shows that their keepers hold the stored level weakly against a disturbance of a
 step; whether a physical disturbance of that size exists in the macro was not shown. A flop with
 clocked (tristate) feedback that does not fight its input, or a flop of the kit's standard-cell
-library, is the design fix to try; it is not built yet and stands in signoff/pending.
-Stronger keepers had been tried first and made the capture flops take their input
-one clock late, since their clocks overlap by an inverter delay; they were not kept.
+library, is the design fix to try. Stronger keepers had been tried first and made the capture flops
+take their input one clock late, since their clocks overlap by an inverter delay; they were not kept.
+
+The flops are now static master-slave flops that make their own clock pair from one clock, with
+clocked-inverter keepers at full strength that are off while the input gate is on. A first version
+drove the slave gate straight from the master's storage node, and when the slave opened, its node
+shared charge onto the master's inverter output, which tipped the master within one step: step 2
+started a clock late. Each latch now drives the next through its own inverter. In a 21 us cut of the
+hold bench under the plain trapezoid the old flops dropped the hold and step-2 modes at 15.5 us
+(ss_cold) and 19.0 us (ff_hot), and the new ones held through both runs. Under gear at tt, 1.7 V,
+-40 C neither the old nor the new flops flipped in the whole hold bench (hold error 7.74 and 7.66 mV),
+so that earlier flip was not reproduced. The phase generator's timing moved by less than 0.5 ns
+(phases_tran at the three corners), and conversions of 0.3 V gave 10779 at tt and 10781 at ff_hot
+(10777 and 10780 before). The benches keep gear.
 
 Model gain and the zero-input code
 ----------------------------------
@@ -267,6 +278,18 @@ and 4.2 nA at tt, almost all of it the DAC decoder, while the phase generator's 
 current at tt only and the slower phase generator would need the conversions again. The datasheet
 gives the figure at every corner.
 
+Latches at their balance point in power-down
+--------------------------------------------
+After the first amplifier grew, one conversion of -0.6 V at ff_hot read 186.6 uA powered down, against
+3.4 uA in the other four. From the first time point the low comparator's output latch sat at its
+balance point with 53 uA through each side, and the DAC-decision inverter after it drew 62 uA with its
+input at mid-rail. The operating-point solve had found the latch's unstable solution, which nothing
+disturbs while the strobe is held low in power-down; the same deck with a block's supply split off read
+3.4 uA, since the solve then landed on one side. A physical latch leaves that point at once, so the
+conversion bench now starts the comparators' output latches and the slave latches of the four capture
+flops on one side, as it starts the other floating nodes at a rail. The latches still hold whatever
+state they power up in, which only moves the leakage at ff_hot by some 50 nA.
+
 Start-up, third attempt
 -----------------------
 In power-down nothing drives the two common-mode reference nodes, which float at 0.90 V at tt
@@ -299,19 +322,21 @@ the amplifier's gain with the outputs 0.35 V either side of their common mode 64
 - The pmos cascodes ran out of drain voltage at the swing. vbpc from the weak bias diode sat at
   0.74 V at tt, so the fold node stood at 1.42 V, and with an output at 1.25 V the cascodes kept
   28 mV (tt), 24 mV (ss_cold) and 51 mV (ff_hot) over Vdsat, while the sources had 160 to 240 mV to
-  spare. The bias diode went from l=4 to l=2.75 (vbpc 0.84 V at tt) and the cascodes from w=6 to
-  w=12, with the common-mode reference replicas following; the cascodes then keep 84 to 136 mV at the
-  swing. A diode of l=2.5 gave more gain but cost the second amplifier's phase margin (59.4 deg), whose
-  sources lose the same headroom.
+  spare. The bias diode went from l=4 to l=3 and the cascodes from w=6 to w=12, with the common-mode
+  reference replicas following. Shorter diodes gave more gain but cost the second amplifier's phase
+  margin, whose sources lose the same headroom: l=2.5 gave 59.4 deg at ff_hot, and l=2.75 gave
+  58.7 deg at ff with low R and C, -40 C, 1.9 V in the crossings sweep.
 - The input pair ran at gm/Id of 21 (moderate inversion) and 11 uA a side. The tail went from 9 to 13
   units (32.5 uA) and the sources from 10 to 12 units a side, so that each sink keeps the 5.5 units
   the common-mode replica assumes, and the pair went from w=80 l=3 to w=120 l=2 at the same area. A tail
   of 12 units left the sinks off that ratio and the saturation margin at ff_hot fell to 44.9 mV.
 
-On the extracted integ1 (single runs of ota1_loop, ota2_loop, bias_op and ota1_ac at the three corners)
-the crossing became 4.92, 5.96 and 4.70 MHz and the gain over the swing 72.7, 71.2 and 72.2 dB, while
-ota1_pm fell from 73.5 to 68.0 deg at ff_hot and ota2_pm to 62.0, 64.6 and 61.7 deg. OTA1 draws
-58.9 uA at tt (49.0 before). The tail now exceeds one side's sources, so a fully steered pair pulls
+On the extracted integ1 (single runs of ota1_loop and ota2_loop at the three corners) the crossing
+became 4.92, 5.97 and 4.71 MHz and the gain over the swing 71.9, 70.4 and 71.7 dB (tt, ss_cold,
+ff_hot), while ota1_pm fell from 73.5 to 68.2 deg at ff_hot and ota2_pm to 63.2, 66.3 and 62.6 deg.
+OTA1 draws 58.9 uA at tt (49.0 before, ota1_ac with the diode at l=2.75). In the crossings sweep
+(schematic integ1, single run outside CI) the crossing reads 4.62 MHz or more at every point, while
+the gain over the swing still falls to 53 to 54 dB at 1.7 V, 85 C. The tail now exceeds one side's sources, so a fully steered pair pulls
 that fold node down and its cascode turns off until the pair returns; the conversions cover it. The
 layout rows of the pair are now BAABBAABBAAB in both rows, since the complementary order crossed the
 stubs of the next channel, and integ1 grew from 89030 to 93443 um2.

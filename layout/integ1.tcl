@@ -278,15 +278,15 @@ proc pattern {letters A B} {
     return $result
 }
 
-set inp_a {n 10 3 foldn sump tail}
-set inp_b {n 10 3 foldp sumn tail}
+set inp_a {n 10 2 foldn sump tail}
+set inp_b {n 10 2 foldp sumn tail}
 set tail {n 4 2 tail vbn vss}
 set sink_a {nl 10.5 8.5 sinkp cmc vss}
 set sink_b {nl 10.5 8.5 sinkn cmc vss}
 set ncas_a {n 2 0.5 outp vbnc sinkp uud}
 set ncas_b {n 2 0.5 outn vbnc sinkn uud}
-set pcas_a {pl 6 1.5 outp vbpc foldp ddu}
-set pcas_b {pl 6 1.5 outn vbpc foldn ddu}
+set pcas_a {pl 12 1.5 outp vbpc foldp ddu}
+set pcas_b {pl 12 1.5 outn vbpc foldn ddu}
 set src_a {p 12 6 foldp vbp vdd}
 set src_b {p 12 6 foldn vbp vdd}
 set srcb_a {p 12 6 foldp vbp vdd duu}
@@ -433,17 +433,17 @@ set transistors [list \
     {chan k4 {dhb dh dlb dl upb p2 downb zerob up down zero p1b p1s2 eq eqb}} \
     [list fet dacp [list p $dac_p] {prefer u}] \
     {chan k5 {vdd eqm vss vbn}} \
-    [list fet inb [list n [concat [pattern BAABBAAB $inp_a $inp_b] [lrepeat 9 $tail]]] {offset 2.0}] \
+    [list fet inb [list n [concat [pattern BAABBAABBAAB $inp_a $inp_b] [lrepeat 13 $tail]]]] \
     {chan k6 {foldn sump tail sumn foldp}} \
-    [list fet ina [list n [concat [pattern ABBAABBA $inp_a $inp_b] [pattern ABBA $sink_a $sink_b]]] {prefer {d u}}] \
+    [list fet ina [list n [concat [pattern BAABBAABBAAB $inp_a $inp_b] [pattern ABBA $sink_a $sink_b]]] {prefer {d u}}] \
     {chan k7 {vss cmc sinkp sinkn}} \
     [list fet ncas [list n [pattern ABBAABBAABBA $ncas_a $ncas_b]] {prefer {d u}}] \
     {chan k8 {vbnc outp outn vbpc}} \
     [list fet pcas [list p [pattern ABBAABBAABBA $pcas_a $pcas_b]] {offset 2.85}] \
     {chan k9 {foldp foldn vdd}} \
-    [list fet srcb [list p [pattern BAABBAABBA $srcb_a $srcb_b]] {offset 2.3}] \
+    [list fet srcb [list p [pattern BAABBAABBAAB $srcb_a $srcb_b]] {offset 2.3}] \
     {chan k10 {vdd vbp foldp foldn}} \
-    [list fet srca [list p [pattern ABBAABBAAB $src_a $src_b]] {prefer d}] \
+    [list fet srca [list p [pattern ABBAABBAABBA $src_a $src_b]] {prefer d}] \
 ]
 # The dummy pair's plates swing 0.45 V on every clock with D = 0. In channels c4 and c5 they run beside
 # each other behind vss, away from the sampling top plates: next to topn they put 3.5 fC a clock into

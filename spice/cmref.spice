@@ -9,8 +9,8 @@
 * first amplifier, two units: 5.5 units in 21/8.5 there
 xsrc1a s1a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ source unit
 xsrc1b s1b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ source unit
-xpcas1a vcmref1 vbpc s1a vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the amplifier's cascode
-xpcas1b vcmref1 vbpc s1b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the amplifier's cascode
+xpcas1a vcmref1 vbpc s1a vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the amplifier's cascode
+xpcas1b vcmref1 vbpc s1b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the amplifier's cascode
 xncas1a vcmref1 vbnc k1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 xncas1b vcmref1 vbnc k1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 xsink1 k1 vcmref1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.64 l=8.5 ad=2.22 as=2.22 pd=15.86 ps=15.86 $ 21 x 2/5.5 um, same bin as the amplifier's sink

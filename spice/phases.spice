@@ -67,23 +67,19 @@ cw_a2i a2i vss 3f
 
 * mode capture on the gated rising edge
 xcka ck1b cka vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum, four flops
-xckab cka ckab vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum, four flops
-xcap_rst rst_next cka ckab rsta vdd vss phases_dff
-xcap_hold hold_next cka ckab holda vdd vss phases_dff
-xcap_step2 step2_next cka ckab step2a vdd vss phases_dff
-xcap_pre pre_next cka ckab prea vdd vss phases_dff
+xcap_rst rst_next cka rsta vdd vss phases_dff
+xcap_hold hold_next cka holda vdd vss phases_dff
+xcap_step2 step2_next cka step2a vdd vss phases_dff
+xcap_pre pre_next cka prea vdd vss phases_dff
 cw_cka cka vss 3f
-cw_ckab ckab vss 3f
 
 * mode update in the gap after p2 falls
 * The update edge is a tap of the p2 gap delay, so it follows the fall of p2 and leads the rise of p1 at every corner.
-xckm m2 ckmb vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ sharpens the slow tap edge
-xckmb ckmb ckm vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ minimum, four flops
-xmode_rst rsta ckmb ckm pdi pdbi rstq vdd vss phases_dffr
-xmode_hold holda ckmb ckm pdi pdbi holdq vdd vss phases_dffr
-xmode_step2 step2a ckmb ckm pdi pdbi step2q vdd vss phases_dffr
-xmode_pre prea ckmb ckm pdi pdbi preq vdd vss phases_dffs
-cw_ckm ckm vss 3f
+xckm m2 ckmb vdd vss phases_inv nwidth=0.42 pwidth=0.84 $ sharpens the slow tap edge, four flops
+xmode_rst rsta ckmb pdi pdbi rstq vdd vss phases_dffr
+xmode_hold holda ckmb pdi pdbi holdq vdd vss phases_dffr
+xmode_step2 step2a ckmb pdi pdbi step2q vdd vss phases_dffr
+xmode_pre prea ckmb pdi pdbi preq vdd vss phases_dffs
 cw_ckmb ckmb vss 3f
 
 * mode complements
@@ -182,53 +178,74 @@ xan a an vdd vss phases_inv nwidth=0.42 pwidth=0.84
 xo an a y yb vdd vss phases_out
 .ends
 
-* transmission-gate flip-flop on the rising edge of ck
-.subckt phases_dff d ck ckb q vdd vss
-* minimum devices except the keepers
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clocked inverter, driving y only while en is high (enb low)
+.subckt phases_cinv a en enb y vdd vss nwidth=0.42 pwidth=0.42
+xna y en nmid vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
+xnb nmid a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={0.29*nwidth} as={0.29*nwidth} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
+xpa y enb pmid vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
+xpb pmid a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={0.29*pwidth} as={0.29*pwidth} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
+.ends
+
+* static flip-flop on the rising edge of ck
+* The keepers are clocked off while the gate ahead of them conducts, and ck is inverted inside each
+* flop, so no keeper fights its input and the keepers can be of normal strength. Each latch drives the
+* next stage through its own output gate (mo, q) to keep the charge of the node it opens onto out of
+* its loop. With one gate serving both, that charge tipped the master in simulation.
+.subckt phases_dff d ck q vdd vss
+xckn ck cn vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xckp cn cp vdd vss phases_inv nwidth=0.42 pwidth=0.84
+
+* master, open while ck is low
+xtin_n d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin_p d cp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi m mb vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl q vdd vss phases_inv nwidth=0.42 pwidth=0.84
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf mb cp cn m vdd vss phases_cinv
+xmo m mo vdd vss phases_inv nwidth=0.42 pwidth=0.84
+
+* slave, open while ck is high
+xts_n mo cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xts_p mo cn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsi s sb vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xsf sb cn cp s vdd vss phases_cinv
+xso s q vdd vss phases_inv nwidth=0.42 pwidth=0.84
 .ends
 
 * as phases_dff, q cleared while r is high (rb its complement)
-.subckt phases_dffr d ck ckb r rb q vdd vss
-* minimum devices except the keepers
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt phases_dffr d ck r rb q vdd vss
+xckn ck cn vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xckp cn cp vdd vss phases_inv nwidth=0.42 pwidth=0.84
+
+* master, open while ck is low
+xtin_n d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin_p d cp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi m rb mb vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl r q vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf mb cp cn m vdd vss phases_cinv
+xmo m rb mo vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
+
+* slave, open while ck is high
+xts_n mo cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xts_p mo cn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsi s r sb vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
+xsf sb cn cp s vdd vss phases_cinv
+xso s r q vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
 .ends
 
 * as phases_dff, q set while set is high (setb its complement)
-.subckt phases_dffs d ck ckb set setb q vdd vss
-* minimum devices except the keepers
-xtin_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtin_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt phases_dffs d ck set setb q vdd vss
+xckn ck cn vdd vss phases_inv nwidth=0.42 pwidth=0.84
+xckp cn cp vdd vss phases_inv nwidth=0.42 pwidth=0.84
+
+* master, open while ck is low
+xtin_n d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin_p d cp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi m set mb vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
-xmf mb mf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtmf_n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_n mb ck sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xts_p mb ckb sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsi sl setb q vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
-xsf q sf vdd vss phases_inv nwidth=0.42 pwidth=0.42 nlength=0.5 plength=0.5 $ weak keeper
-xtsf_n sf ckb sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsf_p sf ck sl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmf mb cp cn m vdd vss phases_cinv
+xmo m set mo vdd vss phases_nor2 nwidth=0.42 pwidth=0.84
+
+* slave, open while ck is high
+xts_n mo cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xts_p mo cn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsi s setb sb vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
+xsf sb cn cp s vdd vss phases_cinv
+xso s setb q vdd vss phases_nand2 nwidth=0.42 pwidth=0.42
 .ends

@@ -220,8 +220,6 @@ integ1 (signoff/integ1.toml), verdict PASS:
 - hold_error and hold_drift: after a step-2 clock with D2 = -1 the DAC plates pull the held residue
   down and OTA2 does not recover within phi1 (8.8 to 10.7 mV at the end of phi1, 3.4 to 5.1 mV of
   drift over step 2). The model carries the measured error, and its INL stays within the row.
-- ota1_crossing and ota1_gain_swing: OTA1's phi2 crossing is 3.2 to 3.7 MHz against 4.3 MHz, and its
-  gain with the outputs 0.35 V from their common mode is 64.8 to 67.1 dB against 70 dB.
 - startup: the output common modes settle 1.5 to 5.5 us after the conversion starts, although the
   conversion starts 3.0 us after release and its codes meet the bow rows.
 - noise and sqnr (stretch rows): 61 to 83 uV and 85.2 to 85.6 dB.

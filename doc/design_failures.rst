@@ -228,6 +228,15 @@ so that earlier flip was not reproduced. The phase generator's timing moved by l
 (phases_tran at the three corners), and conversions of 0.3 V gave 10779 at tt and 10781 at ff_hot
 (10777 and 10780 before). The benches keep gear.
 
+In the CI run of commit 6b3b54a the new flops failed in turn. In the whole hold bench under gear at
+ff_hot the hold and step-2 flops both fell to 0 within 0.4 ns of the update edge at 36.5 us while their
+inputs stayed at 1.9 V, and W2' integrated to -1.7 V. The solver stepped about 0.4 ns across that edge,
+while the flop's own inverter delays are tens of picoseconds at ff_hot. The earlier flops had held in
+the same bench under gear, and the new ones had held under the trapezoid where the earlier ones fell,
+so neither flop is shown robust, and whether a physical circuit would flip was not shown. The
+conversions and the model's short hold run at ff_hot were not affected in that run. It stands in
+signoff/pending.
+
 Model gain and the zero-input code
 ----------------------------------
 The first model, with the MIM caps of the netlist, the reference at the DAC and the input at the
@@ -277,6 +286,17 @@ and 4.2 nA at tt, almost all of it the DAC decoder, while the phase generator's 
 0.6 ns and its gap by 1.2 to 3.6 ns. That change was not kept, because the specification bounds this
 current at tt only and the slower phase generator would need the conversions again. The datasheet
 gives the figure at every corner.
+
+Sink headroom at ss with low resistance
+---------------------------------------
+At ss with low R and C, 85 C, the sinks of both amplifiers keep 32.5 mV (OTA1) and 28.6 mV (OTA2)
+over Vdsat against 50 mV in the crossings sweep, while their nmos cascodes keep more than 500 mV at
+rest. The sinks' drain voltage is the lift of vbnc over vbn, 5 uA through two high-resistance poly
+resistors of l=37, less the cascode's Vgs, so it falls with the resistors at their low corner. With
+both resistors at l=42 the sinks kept 66.3 and 63.1 mV at the worst crossing, and at the corners of
+the limits 94 to 148 mV, while ota1_gain_swing, ota2_pm and the other loop rows stayed met (single
+runs of the loop benches outside CI). The change is not in the design yet, because the conversions
+and CI of this design had started before it ran.
 
 Latches at their balance point in power-down
 --------------------------------------------
@@ -418,3 +438,9 @@ Bench failures
   rang from step to step through a decision that takes about 1 ns there, and decisions came out
   reversed or with both outputs low. With gear at a 0.2 ns step it gives thresholds of ±0.48 to
   ±0.52 and no wrong decision at the three corners, and the row quantizer_decisions now reads it.
+- The planted circuit fault first made the second amplifier's pmos cascodes regular-vt. Once the
+  cascode bias rose with the first amplifier's second attempt, the faulty amplifier had no operating
+  point at tt and failed the loop bench's own check that the defined summing nodes reach it at
+  ss_cold, so its rows gave errors rather than failing values, and signoff did not count the fault as
+  caught (CI run of 6b3b54a). The fault now draws those cascodes at l=0.35; the loop gain then falls to
+  44.2 dB at ff_hot against 45.9 dB, while the bench runs cleanly.

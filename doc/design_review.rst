@@ -143,7 +143,7 @@ Review of the first cut
        beside every margin. VCMREF comes from the cmref block.
      - Rows ota1_saturation, ota1_loop_gain, ota1_crossing, ota1_gain_swing and the ota2 rows,
        each also at the ends of the supply and temperature ranges, on ota1_loop and ota2_loop;
-       the planted fault fault_circuit (regular-Vt cascodes in OTA2) fails ota2_saturation.
+       the planted fault fault_circuit (OTA2 cascodes at l=0.35) fails ota2_loop_gain.
    * - R2
      - In step 2 the DAC plates came from REFP or REFN and met W2' at the next phi1, about
        1.8 pC a side into OTA2; W2' ended phi1 27 to 60 mV from its held value and the held
@@ -208,7 +208,7 @@ Review of the plan for the corners, the drawn integrator and the model
        spice/ota1.spice changes only the LVS reference and no loop-gain row sees it.
      - high
      - Circuit faults aim at blocks that stay schematic, or patch the layout script too.
-     - fault_circuit patches spice/ota2.spice (ota2_saturation), fault_circuit_model patches
+     - fault_circuit patches spice/ota2.spice (ota2_loop_gain), fault_circuit_model patches
        spice/quantizer.spice (inl), and the layout fault patches layout/integ1.tcl.
    * - P2
      - Extraction renumbers devices, so @m...[vdsat] probes void a run of the drawn amplifier.

@@ -40,7 +40,7 @@ every row of the specification at every corner with its source and run, and the 
 
 ![integ1 layout](doc/integ1_layout.png)
 
-The layout is 309.6 um by 287.5 um (0.089 mm2; integ1.area_um2 = 89030 in the integ1 sign-off of the CI run of commit 9a805a6): transistor rows on the left, the common-centroid
+The layout is 325.0 um by 287.5 um (0.093 mm2; integ1.area_um2 = 93443 in the integ1 sign-off of the CI run of commit 6b3b54a): transistor rows on the left, the common-centroid
 array of 1 pF units on the right (Ci1, Cs1, Cdac1 and the DAC's dummy pair for both sides in a 6 by 6
 core inside a ring of 28 grounded dummies), with the common-mode feedback caps below it. The picture
 is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
@@ -125,38 +125,37 @@ commit ca332ac (`.ci/run` on a clean clone), where conv converted these inputs w
 | w2_swing (peak W2' over the seven conversions from -0.8 to 0.8 V) | at most 0.7 V | 0.5276 | 0.5161 | 0.5419 | pass |
 | bow_reference_leads (1 kohm leads; codes 96, 11251, 22425) | at most 0.03 % FS | 0.01473 | not run | not run | pass |
 
-Crossings sweep (sweeps/crossings.toml, `make crossings`). Its rows at the crossings of the tt,
-ss and ff corners (each with its own passives) were last run as ranges rows of the whole-macro
-configuration, and its rows at the corners with the passives opposite as signoff/crossings.toml,
-both in the CI run of commit 2747884 (worst of the four supply and temperature crossings; "sch."
-is the schematic integ1). The rows ota1_crossing, ota1_gain_swing, ota2_amp_gain and ota2_crossing
-have not been run at ss_lowrc and ff_highrc.
+Crossings sweep (sweeps/crossings.toml, `make crossings`), worst of the four supply and
+temperature crossings at each corner. The loop-gain rows come from a run of the sweep's two loop
+benches on the design of commit 6b3b54a (schematic integ1, a single `signoff sim` outside CI). The
+hold rows come from the CI run of commit 2747884, when the sweep still ran in CI; at tt its worst,
+111 mV, was the crossing at 1.7 V, -40 C, where the earlier mode flops flipped, and a single run of
+that crossing with the present flops read 7.66 mV (error) and 4.23 mV (drift). The hold bench has
+not been run at the other crossings on the present design.
 
-| row | limit | tt | ss_highrc | ff_lowrc | ss_lowrc (sch.) | ff_highrc (sch.) | verdict |
+| row | limit | tt | ss_highrc | ff_lowrc | ss_lowrc | ff_highrc | verdict |
 |---|---|---|---|---|---|---|---|
 | hold_error | at most 1 mV | 111.1 | 16.23 | 9.344 | 7.687 | 21.52 | fail |
 | hold_drift | at most 1 mV | 108.6 | 3.51 | 6.038 | 5.895 | 15.63 | fail |
-| ota1_sat | at least 50 mV | 90.6 | 118.1 | 57.82 | 32.39 | 150.2 | fail |
-| ota1_gain (loop gain) | at least 64.8 dB | 67.43 | 68.77 | 65.12 | 64.28 | 69.36 | fail |
-| ota1_crossing | at least 4.3 MHz | 2.875 | 2.628 | 3.157 | not run | not run | fail |
-| ota1_gain_swing | at least 70 dB | 51.47 | 51.67 | 51.08 | not run | not run | fail |
-| ota1_pm | at least 60 deg | 74.56 | 75.91 | 73.26 | 73.56 | 74.7 | pass |
-| ota1_cm_pm | at least 45 deg | 87.75 | 88.18 | 87.39 | 87.52 | 86.96 | pass |
-| ota2_sat | at least 50 mV | 88.76 | 115.6 | 56.54 | 28.63 | 149.3 | fail |
-| ota2_gain (loop gain) | at least 45.9 dB | 58.08 | 59.76 | 55.59 | 54.77 | 59.07 | pass |
-| ota2_amp_gain | at least 55 dB | 72.32 | 73.5 | 70.1 | not run | not run | pass where run |
-| ota2_crossing | at least 1.9 MHz | 2.318 | 2.208 | 2.426 | not run | not run | pass where run |
-| ota2_pm | at least 60 deg | 65.7 | 67 | 64.52 | 65.39 | 64.4 | pass |
-| ota2_cm_pm | at least 45 deg | 86.7 | 86.29 | 86.79 | 86.91 | 85.82 | pass |
+| ota1_sat | at least 50 mV | 90.69 | 118.2 | 58.01 | 32.5 | 149.6 | fail |
+| ota1_gain (loop gain) | at least 64.8 dB | 69.87 | 70.89 | 68.01 | 66.47 | 71 | pass |
+| ota1_crossing | at least 4.3 MHz | 5.123 | 4.619 | 5.722 | 5.719 | 4.621 | pass |
+| ota1_gain_swing | at least 70 dB | 53.76 | 54.23 | 53.09 | 53.97 | 53.13 | fail |
+| ota1_pm | at least 60 deg | 69.45 | 71.52 | 67.48 | 68.54 | 70.35 | pass |
+| ota1_cm_pm | at least 45 deg | 88.59 | 89.26 | 87.96 | 88.43 | 88.18 | pass |
+| ota2_sat | at least 50 mV | 88.78 | 107.2 | 56.55 | 28.64 | 116.9 | fail |
+| ota2_gain (loop gain) | at least 45.9 dB | 58.98 | 60.5 | 56.67 | 55.32 | 60.34 | pass |
+| ota2_amp_gain | at least 55 dB | 72.42 | 73.46 | 70.37 | 68.1 | 73.81 | pass |
+| ota2_crossing | at least 1.9 MHz | 2.579 | 2.431 | 2.736 | 2.73 | 2.436 | pass |
+| ota2_pm | at least 60 deg | 61.64 | 63.18 | 60.37 | 62.23 | 61.21 | pass |
+| ota2_cm_pm | at least 45 deg | 86.17 | 85.73 | 86.3 | 86.61 | 85.64 | pass |
 
-In that run 2 of the 8 hold runs at ss_lowrc and ff_highrc (ff_highrc at -40 C, 1.7 V among
-them) ran past the 30-minute time-out and gave no value; the sweep's entry for that bench now has
-`minutes = 60`, which in the CI run of 9a805a6 let the same bench finish at all three corners of the
-whole-macro configuration (30 minutes is signoff's default, so the earlier `minutes = 30` had changed
-nothing). The hold rows at tt read 111 mV from the crossing at 1.7 V, -40 C, where the mode flops flipped
-even under gear (doc/design_failures.rst). The block benches of the sweep (comparator, bias,
-ladder, phase generator, switch) passed at ss_lowrc and ff_highrc in that run and have not been
-run at the other three corners of the sweep. Every failure stands in signoff/pending.
+ota1_gain_swing fails at 1.7 V, 85 C at every corner (53 to 54 dB), where the pmos sources and
+cascodes share too little headroom. The sinks' margin at ss_lowrc, 85 C comes from the bias lift
+resistors at their low corner. With those resistors at l=42 the same benches gave 66.3 and 63.1 mV
+there, a change that is not in the design yet (doc/design_failures.rst). The block benches of the
+sweep (comparator, bias, ladder, phase generator, switch) passed at ss_lowrc and ff_highrc in the CI
+run of commit 2747884 and have not been run since. Every failure stands in signoff/pending.
 
 
 ## Pins

@@ -152,7 +152,7 @@ Output spectrum of the model at -3 dBFS, tt (same parameters):
 
 ![spectrum](spectrum.png)
 
-Layout of the first integrator (layout/integ1.tcl; 309.6 um by 287.5 um, 0.089 mm2):
+Layout of the first integrator (layout/integ1.tcl; 325.0 um by 287.5 um, 0.093 mm2):
 
 ![integ1 layout](integ1_layout.png)
 

@@ -47,8 +47,12 @@ is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Figures from the CI run of commit 9a805a6 (`.ci/run` on a clean clone with an empty HOME, exit 0
-after 6396 s); each cell is the worst of that corner's runs. "extracted integ1" means the bench
+Figures from the CI run of commit 6b3b54a (`.ci/run` on a clean clone with an empty HOME, 5904 s);
+each cell is the worst of that corner's runs. That run exited with status 2, because the planted
+fault fault_circuit was not caught: under the raised cascode bias the faulty second amplifier gave
+errors rather than failing values. The next commit plants that fault as short OTA2 cascodes; in
+`signoff run signoff/iadc.toml --only faults` on a clean clone of it, the patched copy failed
+ota2_loop_gain at two corners (44.2 dB at ff_hot against 45.9 dB) with every run giving a value. "extracted integ1" means the bench
 simulated the extracted first integrator with the other blocks as schematics; "model" rows come from
 the model with that corner's block parameters; the logic and flow rows from the controller in Icarus
 and from its routed netlist. integ1_offset reads "no value" because its figure comes from a sampled
@@ -56,40 +60,41 @@ run that the table's reader does not parse; the row itself passed. The same tabl
 datasheet. Every failure stands in signoff/pending with its attempts.
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
-iadc (signoff/iadc.toml), verdict OPEN:
+iadc (signoff/iadc.toml), verdict FAIL:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| residue_step | 10 to 16 codes | extracted integ1 | 14 | 13 | 12 | pass |
-| hold_error | at most 1 mV | extracted integ1 | 8.938 | 10.74 | 8.791 | fail |
-| hold_drift | at most 1 mV | extracted integ1 | 4.136 | 3.351 | 5.085 | fail |
-| ota1_saturation | at least 50 mV | extracted integ1 | 109.3 | 134.7 | 57.82 | pass |
-| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
-| ota1_crossing | at least 4.3 MHz | extracted integ1 | 3.282 | 3.689 | 3.161 | fail |
-| ota1_gain_swing | at least 70 dB | extracted integ1 | 66.31 | 64.76 | 67.06 | fail |
-| ota2_saturation | at least 50 mV | extracted integ1 | 109.8 | 131.5 | 56.54 | pass |
-| ota2_loop_gain | at least 45.9 dB | extracted integ1 | 61.71 | 63.08 | 58.53 | pass |
-| ota2_gain | at least 55 dB | extracted integ1 | 75.78 | 76.65 | 72.13 | pass |
-| ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.6 | 2.932 | 2.423 | pass |
-| bow | at most 0.03 % FS | extracted integ1 | 0.00465 | 0.006975 | 0.00465 | pass |
-| bow_typical | at most 0.015 % FS | extracted integ1 | 0.00465 |  |  | pass |
+| residue_step | 10 to 16 codes | extracted integ1 | 13 | 12 | 13 | pass |
+| hold_error | at most 1 mV | extracted integ1 | 9.099 | 6.239 | 1964 | fail |
+| hold_drift | at most 1 mV | extracted integ1 | 4.104 | 1.113 | 1957 | fail |
+| ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
+| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
+| ota1_crossing | at least 4.3 MHz | extracted integ1 | 4.921 | 5.969 | 4.707 | pass |
+| ota1_gain_swing | at least 70 dB | extracted integ1 | 71.86 | 70.43 | 71.71 | pass |
+| ota2_saturation | at least 50 mV | extracted integ1 | 109.8 | 107.2 | 56.55 | pass |
+| ota2_loop_gain | at least 45.9 dB | extracted integ1 | 61.17 | 61.78 | 58.34 | pass |
+| ota2_gain | at least 55 dB | extracted integ1 | 74.63 | 74.51 | 71.61 | pass |
+| ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
+| quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
+| bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
+| bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
 | wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
-| ota1_pm | at least 60 deg | extracted integ1 | 74.71 | 77.9 | 73.52 | pass |
+| ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 | integ1_offset | -6 to 6 mV | extracted integ1 | no value | no value | no value | pass |
-| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007468 | 0.006954 | 0.006588 | pass |
-| idd_active | at most 140 uA | extracted integ1 | 123.3 |  |  | pass |
-| idd_pd | at most 0.5 uA | extracted integ1 | 0.02668 |  |  | pass |
+| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008035 | pass |
+| idd_active | at most 140 uA | extracted integ1 | 133.3 |  |  | pass |
+| idd_pd | at most 0.5 uA | extracted integ1 | 0.02928 |  |  | pass |
 | idd_active_logic | at most 140 uA | routed controller | 3.542 |  |  | pass |
 | idd_pd_logic | at most 0.5 uA | routed controller | 0.1002 |  |  | pass |
-| noise | at most 40 uV | model, from blocks with extracted integ1 | 71.58 | 60.9 | 82.54 | not judged |
-| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 85.49 | 85.62 | 85.18 | not judged |
-| function_typical | at most 0.5 % FS | extracted integ1 | 0.09456 |  |  | pass |
-| function | at most 1 % FS | extracted integ1 | 0.09456 | 0.1023 | 0.08836 | pass |
-| ota1_cm_pm | at least 45 deg | extracted integ1 | 87.91 | 89.52 | 87.55 | pass |
-| ota2_pm | at least 60 deg | extracted integ1 | 65.81 | 70.25 | 64.52 | pass |
-| ota2_cm_pm | at least 45 deg | extracted integ1 | 87.26 | 86.29 | 87.47 | pass |
-| startup | at least 0 us | extracted integ1 | -4.459 | -5.456 | -1.469 | fail |
-| agree | at most 0.05 % FS | model and extracted integ1 | 0.00465 |  |  | pass |
+| noise | at most 40 uV | model, from blocks with extracted integ1 | 66.75 | 56.91 | 76.95 | not judged |
+| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.59 | 86.72 | 86.18 | not judged |
+| function_typical | at most 0.5 % FS | extracted integ1 | 0.09611 |  |  | pass |
+| function | at most 1 % FS | extracted integ1 | 0.09611 | 0.09766 | 0.1054 | pass |
+| ota1_cm_pm | at least 45 deg | extracted integ1 | 89.13 | 91.24 | 88.26 | pass |
+| ota2_pm | at least 60 deg | extracted integ1 | 63.24 | 66.35 | 62.58 | pass |
+| ota2_cm_pm | at least 45 deg | extracted integ1 | 87.08 | 86.02 | 87.3 | pass |
+| startup | at least 0 us | extracted integ1 | -5.453 | -5.458 | -3.465 | fail |
+| agree | at most 0.05 % FS | model and extracted integ1 | 0.0155 |  |  | pass |
 | logic_bench | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | logic_reset | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | flow_violations | at most 0 | routed controller | 0 |  |  | pass |
@@ -100,9 +105,9 @@ integ1 (signoff/integ1.toml), verdict PASS:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| ota1_saturation | at least 50 mV | extracted integ1 | 109.3 | 134.7 | 57.82 | pass |
-| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
-| ota1_pm | at least 60 deg | extracted integ1 | 74.71 | 77.9 | 73.52 | pass |
+| ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
+| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
+| ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 
 <!-- end of results -->
 
@@ -114,7 +119,8 @@ earlier CI runs in which the same benches still ran inside CI, on the circuits o
 before the dummy plates of the first integrator's layout were moved away from the sampling top
 plates (design failures, "Model gain and the zero-input code"). That change moved the codes near
 0 V by up to 58 codes (zero input at tt: 94 in the CI run of acb21e8, 36 in the CI run of 9a805a6),
-so the conversion sweep's figures are those of the earlier layout.
+and the larger first amplifier came after it, so the conversion sweep's figures are those of the
+earlier design.
 
 Conversion sweep (sweeps/conversions.toml, `make sweeps`), extracted integ1, from the CI run of
 commit ca332ac (`.ci/run` on a clean clone), where conv converted these inputs with the others:
@@ -219,9 +225,9 @@ there at a rail and releases power-down 1 ns before a rising clock edge. The sha
 Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
 the default truncation tolerance, with the extracted integ1; a single run outside CI of the decks of
 commit 2747884, measured with /usr/bin/time while two other conversions ran beside it), against
-6 min. The trapezoid took 812 s in the same kind of run but flips the phase generator's mode flops
-(doc/design_failures.rst, "Mode flops of the phase generator flipped in long runs"). `.ci/run` on a
-clean clone of commit 9a805a6 took 6396 s (107 min) on 8 cores, against the specification's aim of
+6 min. The trapezoid took 812 s in the same kind of run but flipped the phase generator's earlier
+mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long runs"). `.ci/run` on a
+clean clone of commit 6b3b54a took 5904 s (98 min) on 8 cores, against the specification's aim of
 30 minutes: its eighteen transistor conversions (fifteen in conv, three in agree) ran beside the
 model's block runs at three corners, the three hold runs and the planted faults. Both figures stand
 in signoff/pending.

@@ -68,21 +68,21 @@ common-mode loops.
 
 The input is U = V(INP) - V(INN). Ideally CODE = 64512 U / 1.8 V, so +0.6 V gives 21504 and one code
 is 27.9 uV. The untrimmed codes of the transistor conversions at each corner (extracted integ1, CI
-run of commit 9a805a6):
+run of commit 6b3b54a):
 
 | input | ideal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -0.6 V | -21504 | -21443 | -21438 | -21447 |
-| 0 | 0 | 36 | 31 | 42 |
-| 0.36 mV | 12.9 | 50 | 44 | 54 |
-| +0.3 V | 10752 | 10777 | 10764 | 10780 |
-| +0.6 V | 21504 | 21512 | 21506 | 21524 |
+| -0.6 V | -21504 | -21442 | -21441 | -21436 |
+| 0 | 0 | 36 | 31 | 41 |
+| 0.36 mV | 12.9 | 49 | 43 | 54 |
+| +0.3 V | 10752 | 10777 | 10764 | 10782 |
+| +0.6 V | 21504 | 21511 | 21499 | 21518 |
 
-From the codes at ±0.6 V the untrimmed gain is 0.123 % (tt), 0.149 % (ss_cold) and 0.086 % (ff_hot)
-below ideal, and the offset, their midpoint, is 34.5, 34 and 38.5 codes (0.96, 0.95 and 1.07 mV) at
-the input. The code at 0.36 mV less the zero-input code is 14, 13 and 12 codes against 12.9 ideal;
+From the codes at ±0.6 V the untrimmed gain is 0.128 % (tt), 0.158 % (ss_cold) and 0.126 % (ff_hot)
+below ideal, and the offset, their midpoint, is 34.5, 29 and 41 codes (0.96, 0.81 and 1.14 mV) at
+the input. The code at 0.36 mV less the zero-input code is 13, 12 and 13 codes against 12.9 ideal;
 the first step gives S1 = 0 there, so those codes come from the second step alone. The bow (code at
-0.3 V against the midpoint of the codes at 0 and 0.6 V) is 3, 4.5 and 3 codes.
+0.3 V against the midpoint of the codes at 0 and 0.6 V) is 3.5, -1 and 2.5 codes.
 
 ## Reference
 
@@ -99,13 +99,13 @@ linearity; the bow with 2 kohm was not run.
 
 | state | analog (conv, tt) | controller (flow, tt library) | total | limit |
 |---|---|---|---|---|
-| converting | 123.3 uA | 3.54 uA | 126.9 uA | 140 uA |
-| powered down | 0.027 uA | 0.100 uA | 0.127 uA | 0.5 uA |
+| converting | 133.3 uA | 3.54 uA | 136.9 uA | 140 uA |
+| powered down | 0.029 uA | 0.100 uA | 0.129 uA | 0.5 uA |
 
 Reference current is not included. The analog currents come from the conversion transients (extracted
 integ1), the controller's from the power report of the routed netlist with the activity of a
 gate-level simulation of conversions and of power-down. Powered down, the macro drew 0.008 uA at
-ss_cold and 3.42 uA at ff_hot in the same run. The specification bounds the powered-down
+ss_cold and 3.68 uA at ff_hot in the same run. The specification bounds the powered-down
 current at the typical corner only. At ff_hot it is the subthreshold leakage of the logic's
 regular-vt pfets (phase generator 2.2 uA, quantizer 0.67 uA, DAC decoder 0.50 uA, from a run of the
 conversion bench held in power-down with each block's supply apart, outside CI).
@@ -116,18 +116,18 @@ The model (model/) takes every parameter from block runs at the corner: capacito
 netlist with the kit's MIM parameters, the extracted couplings into the sampling plates, loop gain
 against output level and crossing of both integrators, the comparator threshold, the reference at the
 DAC and the input at the sampling caps, the hold bench's step-2 errors, and OTA1's sampled noise from
-.noise. Its figures in the CI run of commit 9a805a6:
+.noise. Its figures in the CI run of commit 6b3b54a:
 
 | figure | tt | ss_cold | ff_hot | note |
 |---|---|---|---|---|
-| inl_pct_fs (endpoint INL over ±0.8 V, worst of nominal and five seeded mismatch draws) | 0.0075 | 0.0070 | 0.0066 | row inl, at most 0.03 % FS |
-| noise_uv (input-referred rms a conversion) | 71.6 | 60.9 | 82.5 | stretch row, at most 40 uV; not met |
-| sqnr_db (-3 dBFS, gain and offset fitted out) | 85.5 | 85.6 | 85.2 | stretch row, at least 98 dB; not met |
-| peak W1' over ±0.9 V, ±6 mV offset (V) | 0.684 | 0.483 | 0.496 | differential |
-| peak W2' (V) | 0.714 | 0.656 | 0.726 | differential |
-| peak X | 1.04 | 0.91 | 0.91 | step 2 is stable for X below 1 |
-| reference at the DAC (V) | 0.8958 | 0.8961 | 0.8953 | from 0.9 V at the source |
-| input at the sampling caps / input at the pins | 0.99776 | 0.99751 | 0.99799 | 1 kohm and 1 nF a side |
+| inl_pct_fs (endpoint INL over ±0.8 V, worst of nominal and five seeded mismatch draws) | 0.0073 | 0.0057 | 0.0080 | row inl, at most 0.03 % FS |
+| noise_uv (input-referred rms a conversion) | 66.7 | 56.9 | 77.0 | stretch row, at most 40 uV; not met |
+| sqnr_db (-3 dBFS, gain and offset fitted out) | 86.6 | 86.7 | 86.2 | stretch row, at least 98 dB; not met |
+| peak W1' over ±0.9 V, ±6 mV offset (V) | 0.493 | 0.487 | 0.498 | differential |
+| peak W2' (V) | 0.685 | 0.652 | 0.703 | differential |
+| peak X | 0.96 | 0.91 | 0.91 | step 2 is stable for X below 1 |
+| reference at the DAC (V) | 0.8957 | 0.8961 | 0.8953 | from 0.9 V at the source |
+| input at the sampling caps / input at the pins | 0.99775 | 0.99750 | 0.99798 | 1 kohm and 1 nF a side |
 
 The noise figure is an estimate from .noise and kT/C, since ngspice's devices are silent in a
 transient. Ideal-input SQNR with three step-2 levels is about 95 dB, so the 98 dB stretch row is out
@@ -136,7 +136,7 @@ of reach by design; the model's figure is lower because it also counts the corne
 ## Curves
 
 INL against input at each corner (model, parameters from the block runs of the CI run of commit
-9a805a6):
+6b3b54a):
 
 ![INL](inl.png)
 
@@ -158,47 +158,48 @@ Layout of the first integrator (layout/integ1.tcl; 325.0 um by 287.5 um, 0.093 m
 
 ## Specification rows
 
-Every row at every corner, from the CI run of commit 9a805a6 ("extracted integ1": the bench
+Every row at every corner, from the CI run of commit 6b3b54a ("extracted integ1": the bench
 simulated the extracted first integrator with the other blocks as schematics; "model": the model
 with that corner's block parameters). A row that is not met stands in signoff/pending with its
 reason and the attempts made.
 
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
-iadc (signoff/iadc.toml), verdict OPEN:
+iadc (signoff/iadc.toml), verdict FAIL:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| residue_step | 10 to 16 codes | extracted integ1 | 14 | 13 | 12 | pass |
-| hold_error | at most 1 mV | extracted integ1 | 8.938 | 10.74 | 8.791 | fail |
-| hold_drift | at most 1 mV | extracted integ1 | 4.136 | 3.351 | 5.085 | fail |
-| ota1_saturation | at least 50 mV | extracted integ1 | 109.3 | 134.7 | 57.82 | pass |
-| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
-| ota1_crossing | at least 4.3 MHz | extracted integ1 | 3.282 | 3.689 | 3.161 | fail |
-| ota1_gain_swing | at least 70 dB | extracted integ1 | 66.31 | 64.76 | 67.06 | fail |
-| ota2_saturation | at least 50 mV | extracted integ1 | 109.8 | 131.5 | 56.54 | pass |
-| ota2_loop_gain | at least 45.9 dB | extracted integ1 | 61.71 | 63.08 | 58.53 | pass |
-| ota2_gain | at least 55 dB | extracted integ1 | 75.78 | 76.65 | 72.13 | pass |
-| ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.6 | 2.932 | 2.423 | pass |
-| bow | at most 0.03 % FS | extracted integ1 | 0.00465 | 0.006975 | 0.00465 | pass |
-| bow_typical | at most 0.015 % FS | extracted integ1 | 0.00465 |  |  | pass |
+| residue_step | 10 to 16 codes | extracted integ1 | 13 | 12 | 13 | pass |
+| hold_error | at most 1 mV | extracted integ1 | 9.099 | 6.239 | 1964 | fail |
+| hold_drift | at most 1 mV | extracted integ1 | 4.104 | 1.113 | 1957 | fail |
+| ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
+| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
+| ota1_crossing | at least 4.3 MHz | extracted integ1 | 4.921 | 5.969 | 4.707 | pass |
+| ota1_gain_swing | at least 70 dB | extracted integ1 | 71.86 | 70.43 | 71.71 | pass |
+| ota2_saturation | at least 50 mV | extracted integ1 | 109.8 | 107.2 | 56.55 | pass |
+| ota2_loop_gain | at least 45.9 dB | extracted integ1 | 61.17 | 61.78 | 58.34 | pass |
+| ota2_gain | at least 55 dB | extracted integ1 | 74.63 | 74.51 | 71.61 | pass |
+| ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
+| quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
+| bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
+| bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
 | wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
-| ota1_pm | at least 60 deg | extracted integ1 | 74.71 | 77.9 | 73.52 | pass |
+| ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 | integ1_offset | -6 to 6 mV | extracted integ1 | no value | no value | no value | pass |
-| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007468 | 0.006954 | 0.006588 | pass |
-| idd_active | at most 140 uA | extracted integ1 | 123.3 |  |  | pass |
-| idd_pd | at most 0.5 uA | extracted integ1 | 0.02668 |  |  | pass |
+| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008035 | pass |
+| idd_active | at most 140 uA | extracted integ1 | 133.3 |  |  | pass |
+| idd_pd | at most 0.5 uA | extracted integ1 | 0.02928 |  |  | pass |
 | idd_active_logic | at most 140 uA | routed controller | 3.542 |  |  | pass |
 | idd_pd_logic | at most 0.5 uA | routed controller | 0.1002 |  |  | pass |
-| noise | at most 40 uV | model, from blocks with extracted integ1 | 71.58 | 60.9 | 82.54 | not judged |
-| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 85.49 | 85.62 | 85.18 | not judged |
-| function_typical | at most 0.5 % FS | extracted integ1 | 0.09456 |  |  | pass |
-| function | at most 1 % FS | extracted integ1 | 0.09456 | 0.1023 | 0.08836 | pass |
-| ota1_cm_pm | at least 45 deg | extracted integ1 | 87.91 | 89.52 | 87.55 | pass |
-| ota2_pm | at least 60 deg | extracted integ1 | 65.81 | 70.25 | 64.52 | pass |
-| ota2_cm_pm | at least 45 deg | extracted integ1 | 87.26 | 86.29 | 87.47 | pass |
-| startup | at least 0 us | extracted integ1 | -4.459 | -5.456 | -1.469 | fail |
-| agree | at most 0.05 % FS | model and extracted integ1 | 0.00465 |  |  | pass |
+| noise | at most 40 uV | model, from blocks with extracted integ1 | 66.75 | 56.91 | 76.95 | not judged |
+| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.59 | 86.72 | 86.18 | not judged |
+| function_typical | at most 0.5 % FS | extracted integ1 | 0.09611 |  |  | pass |
+| function | at most 1 % FS | extracted integ1 | 0.09611 | 0.09766 | 0.1054 | pass |
+| ota1_cm_pm | at least 45 deg | extracted integ1 | 89.13 | 91.24 | 88.26 | pass |
+| ota2_pm | at least 60 deg | extracted integ1 | 63.24 | 66.35 | 62.58 | pass |
+| ota2_cm_pm | at least 45 deg | extracted integ1 | 87.08 | 86.02 | 87.3 | pass |
+| startup | at least 0 us | extracted integ1 | -5.453 | -5.458 | -3.465 | fail |
+| agree | at most 0.05 % FS | model and extracted integ1 | 0.0155 |  |  | pass |
 | logic_bench | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | logic_reset | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | flow_violations | at most 0 | routed controller | 0 |  |  | pass |
@@ -209,19 +210,22 @@ integ1 (signoff/integ1.toml), verdict PASS:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| ota1_saturation | at least 50 mV | extracted integ1 | 109.3 | 134.7 | 57.82 | pass |
-| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 71.04 | 72.1 | 67.52 | pass |
-| ota1_pm | at least 60 deg | extracted integ1 | 74.71 | 77.9 | 73.52 | pass |
+| ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
+| ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
+| ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 
 <!-- end of results -->
 
 ## Rows not met
 
 - hold_error and hold_drift: after a step-2 clock with D2 = -1 the DAC plates pull the held residue
-  down and OTA2 does not recover within phi1 (8.8 to 10.7 mV at the end of phi1, 3.4 to 5.1 mV of
-  drift over step 2). The model carries the measured error, and its INL stays within the row.
-- startup: the output common modes settle 1.5 to 5.5 us after the conversion starts, although the
+  down and OTA2 does not recover within phi1 (9.1 and 6.2 mV at the end of phi1 at tt and ss_cold,
+  4.1 and 1.1 mV of drift over step 2). At ff_hot the hold bench read 1964 mV, because the phase
+  generator's hold and step-2 mode flops fell to 0 at an update edge at 36.5 us under gear (row
+  mode_flops); its 26 clocks before that read at most 5.2 mV. The model carries the measured error,
+  and its INL stays within the row.
+- startup: the output common modes settle 2.5 to 5.5 us after the conversion starts, although the
   conversion starts 3.0 us after release and its codes meet the bow rows.
-- noise and sqnr (stretch rows): 61 to 83 uV and 85.2 to 85.6 dB.
+- noise and sqnr (stretch rows): 57 to 77 uV and 86.2 to 86.7 dB.
 
 signoff/pending gives each reason and the attempts made.

@@ -32,7 +32,7 @@ doc/integ1_layout.png: $(GDS) layout/png.py
 	$(PYTHON_EXE) layout/png.py $(GDS) $@
 
 # one conversion at +0.3 V, the first after power-down release
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/iadc.toml convert --corner $(CORNER)
 
 # the controller through the stock OpenROAD flow: violations, slack and supply current
@@ -47,9 +47,9 @@ logic:
 model: layout
 	signoff sim signoff/iadc.toml model --corner $(CORNER)
 
-# three transistor conversions against the model at the typical corner
+# the conversion bench at the typical corner, with the model's agreement with its codes
 agree: rtl layout
-	signoff sim signoff/iadc.toml agree --corner tt
+	signoff sim signoff/iadc.toml conv --corner tt
 
 setup:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
@@ -58,10 +58,12 @@ setup:
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# the two configurations side by side; each one's verdict is printed, and any FAIL fails the target
+# The two configurations side by side, the first integrator's one job at a time, since the
+# macro's conversions and block runs take every core through the pool of benches/slots.py. Each
+# one's verdict is printed, and any FAIL fails the target.
 signoff: rtl layout
 	mkdir -p build
-	signoff run signoff/integ1.toml >build/signoff_integ1.log 2>&1 & integ1=$$!; \
+	signoff run signoff/integ1.toml -j 1 >build/signoff_integ1.log 2>&1 & integ1=$$!; \
 	status=0; signoff run signoff/iadc.toml || status=1; \
 	wait $$integ1 || status=1; cat build/signoff_integ1.log; \
 	exit $$status

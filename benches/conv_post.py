@@ -8,6 +8,7 @@ CODES_FULL_SCALE = 64512
 RESIDUE_INPUT_V = 0.36e-3
 BOW_INPUTS_V = (0.0, 0.3, 0.6)
 FUNCTION_INPUTS_V = (-0.6, 0.0, 0.3, 0.6)
+AGREE_INPUTS_V = (-0.6, 0.0, 0.6)
 
 CONVERSION_FIELDS = ["input_v", "code", "ready", "start_us", "settle_margin_us", "settled_us",
                      "last_settled", "w1_first_mv", "w1_step2_mv", "w2_drift_mv", "w2_peak_v",
@@ -91,13 +92,29 @@ def figures(conversions, bow=False):
     return result
 
 
+def agreement_pct_fs(transistor, model):
+    """Worst difference of the codes at +-0.6 V, each less its own zero-input code, % FS.
+
+    transistor and model map each input of AGREE_INPUTS_V to its code.
+    """
+    missing = [v for v in AGREE_INPUTS_V if v not in transistor or v not in model]
+    if missing:
+        raise RecordError(f"no code at {missing} V for the agreement")
+    worst = max(abs((transistor[v] - transistor[0.0]) - (model[v] - model[0.0])) for v in AGREE_INPUTS_V if v)
+    return 100 * worst / CODES_FULL_SCALE
+
+
 def report(conversions, result):
     lines = []
     for conversion in conversions:
         signal = SETTLING_SIGNALS[int(conversion["last_settled"])]
-        lines.append(f"conversion at {conversion['input_v']:+.5f} V: code {int(conversion['code'])}, "
-                     f"ideal {ideal_code(conversion['input_v']):.1f}, last to settle {signal} "
-                     f"{conversion['settled_us']:.2f} us after release")
+        line = (f"conversion at {conversion['input_v']:+.5f} V: code {int(conversion['code'])}, "
+                f"ideal {ideal_code(conversion['input_v']):.1f}, last to settle {signal} "
+                f"{conversion['settled_us']:.2f} us after release")
+        if "cpu_s" in conversion:
+            line += (f"; {conversion['cpu_s']:.0f} s of CPU, {conversion['points']:.0f} time points, "
+                     f"{conversion['rejected']:.0f} rejected, {conversion['iterations']:.0f} iterations")
+        lines.append(line)
     lines += [f"{name} = {value:.6g}" for name, value in result.items()]
     return lines
 

@@ -34,6 +34,7 @@ one conversion, the first after a long power-down, released 1 ns before a rising
 .control
 set num_threads=1
 tran 20n 106.5u
+rusage all
 let vdd_v = v(vdd)[0]
 let w1d = v(xmod.w1p) - v(xmod.w1n)
 let w2d = v(xmod.w2p) - v(xmod.w2n)

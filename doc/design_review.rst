@@ -181,7 +181,8 @@ Review of the first cut
    * - R5
      - One conversion took 12 min on one thread and CI 65 min on 8 cores.
      - medium
-     - Conversions run as separate one-thread runs, four at a time within each bench. The
+     - Conversions run as separate one-thread runs, each in a slot of a machine-wide pool as
+       large as the cores, which the model's block runs share. The
        trapezoid flipped the phase generator's mode flops, so the conversion and hold benches
        integrate with gear at the default tolerance, which doubled the time of a conversion
        (1012 s of CPU at tt); the 6 min aim is missed and stands in signoff/pending. CI converts
@@ -221,7 +222,7 @@ Review of the plan for the corners, the drawn integrator and the model
        rail state, and it is not one that the bow uses.
      - medium
      - Every conversion is its own ngspice run from the rail state.
-     - conv and agree start each conversion from power-down in its own run.
+     - conv starts each conversion from power-down in its own run.
    * - P4
      - At tt the transistor codes at ±0.6 V lie 76 to 78 codes from the ideal, mostly from the
        ladder's current through the reference leads and from the input leads, while agree allows
@@ -231,7 +232,8 @@ Review of the plan for the corners, the drawn integrator and the model
        both leads) and the input at the sampling caps from a short run of the hold bench with the
        bench's source impedances, and the kit's own MIM parameters and mismatch coefficient of
        the corner from the files that the corner's header includes.
-     - The model bench at every corner and the agree bench at tt (row agree).
+     - The model bench at every corner, and at tt the model's block runs beside the conversion
+       bench's own conversions (row agree).
    * - P5
      - The locked corners fix R and C with the process, so the passives never stand against the
        transistors.

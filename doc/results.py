@@ -43,16 +43,17 @@ def load_config(path):
 
 
 MODEL_BENCHES = ("model",)
+MODEL_FIGURES = ("conv.agree_pct_fs",)
 LOGIC_SOURCES = {"logic": "controller RTL in Icarus", "flow": "routed controller"}
 
 
-def source_of(bench, drawn):
+def source_of(bench, drawn, figure=""):
     """Whether a figure comes from the model, the controller, the extracted first integrator or schematics."""
     if bench["name"] in LOGIC_SOURCES:
         return LOGIC_SOURCES[bench["name"]]
     if bench["name"] in MODEL_BENCHES:
         return "model, from blocks with extracted integ1"
-    if bench["name"] == "agree":
+    if figure in MODEL_FIGURES:
         return "model and extracted integ1"
     if "integ1" not in drawn:
         return "schematic"
@@ -138,7 +139,7 @@ def table(path):
         if bench not in benches:
             cells, source = ["not built"] * len(corners), "none"
         else:
-            source = source_of(benches[bench], drawn)
+            source = source_of(benches[bench], drawn, row["figure"])
             runs_at = row.get("corners", corners)
             cells = []
             for corner in corners:

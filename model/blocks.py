@@ -1,13 +1,13 @@
 """Block runs for the model: the project's benches, composed with signoff's header and netlist."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import conv_run  # noqa: E402
+import slots  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 HIERARCHICAL = re.compile(r"\b(x\w+(?:\.\w+)+)")
@@ -49,14 +49,14 @@ def compose(deck, header, netlist, edits=()):
 
 
 def run(folder, deck, header, netlist, edits=(), names=()):
-    """Run one composed deck in its own folder; return its printed figures, which must include `names`."""
+    """Run one composed deck in its own folder, in a slot of the machine's pool; return its printed
+    figures, which must include `names`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     (folder / "run.sp").write_text(compose(deck, header, netlist, edits))
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+        status, _ = slots.run(["ngspice", "-b", "run.sp"], folder, log)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if status != 0 or errors:

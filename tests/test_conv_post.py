@@ -143,3 +143,24 @@ def test_a_line_with_a_field_missing_fails(tmp_path):
     lines[2] = lines[2].rsplit(" ", 1)[0] + "\n"
     with pytest.raises(conv_post.RecordError):
         conv_post.read_record(write(tmp_path, lines))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_agreement_is_the_worse_end_after_the_zero_codes(swap):
+    transistor = {-0.6: -21442, 0.0: 36, 0.6: 21511}
+    # offsets of 5 and -12 codes at the ends, once the model's zero code of 16 is taken off
+    model = {-0.6: -21442 - 20 + 5, 0.0: 16, 0.6: 21511 - 20 - 12}
+    if swap:
+        model = {-0.6: -21442 - 20 - 12, 0.0: 16, 0.6: 21511 - 20 + 5}
+    assert conv_post.agreement_pct_fs(transistor, model) == pytest.approx(100 * 12 / 64512)
+
+
+def test_an_agreement_with_the_sign_swapped_is_large():
+    transistor = {-0.6: -21504, 0.0: 0, 0.6: 21504}
+    model = {-0.6: 21504, 0.0: 0, 0.6: -21504}
+    assert conv_post.agreement_pct_fs(transistor, model) == pytest.approx(100 * 43008 / 64512)
+
+
+def test_an_agreement_without_a_code_fails():
+    with pytest.raises(conv_post.RecordError):
+        conv_post.agreement_pct_fs({-0.6: -21504, 0.0: 0}, {-0.6: -21504, 0.0: 0, 0.6: 21504})

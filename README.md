@@ -206,8 +206,9 @@ The model (model/) steps the loop's equations clock by clock in volts at the int
 and combines its decisions as the controller does. `make model CORNER=ss_cold` runs its bench at
 one corner: the loop and amplifier benches, the comparator bench, a short run of the hold bench and
 a noise run, all through the corner's netlist, give its parameters, and the bench prints the INL
-over ±0.8 V, the noise and SQNR estimates and the peak states. `make agree` converts -0.6, 0 and
-0.6 V on transistors at tt beside the model's own block runs and compares the codes. `make logic`
+over ±0.8 V, the noise and SQNR estimates and the peak states. `make agree` runs the conversion
+bench at tt, where the model's own block runs go beside the five conversions and the model's codes
+at -0.6, 0 and 0.6 V are compared with the transistors' (row agree). `make logic`
 runs the controller against the model in Icarus, and `make flow` takes it through the stock
 OpenROAD flow. `make datasheet` redraws the datasheet's curves from the run folders of the last
 `make test`.
@@ -217,10 +218,19 @@ signoff builds nothing. `make results` writes the results table below from the r
 last `make test`.
 
 Every conversion is its own one-thread ngspice run, started by benches/conv_run.py in its own folder,
-because the controller's co-simulation does not restart on a second transient in one session; a
-bench runs its five conversions side by side. Each starts powered down with the nodes that still float
-there at a rail and releases power-down 1 ns before a rising clock edge. The shared bench conditions
-(sources and their impedances, clock, controller bridges) are in benches/macro_conditions.inc.
+because the controller's co-simulation does not restart on a second transient in one session. Each
+starts powered down with the nodes that still float there at a rail and releases power-down 1 ns
+before a rising clock edge, and its log ends with ngspice's own statistics (`rusage all`: time
+points, rejected points, iterations); the bench prints each conversion's CPU time and the largest
+(cpu_max_s). The shared bench conditions (sources and their impedances, clock, controller bridges)
+are in benches/macro_conditions.inc.
+
+signoff counts a command bench as one job however many simulations it starts, so the conversions and
+the model's block runs each take a slot of a pool as large as the machine's cores before they start
+(benches/slots.py, lock files in /tmp/iadc-ngspice-slots that every copy of the project shares); a
+slot is also withheld while the machine already runs as many ngspice processes as it has cores,
+which counts the decks that signoff starts itself. `make signoff` runs the first integrator's
+configuration beside the macro's one job at a time. The same targets run on 2 cores and on 8.
 
 Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
 the default truncation tolerance, with the extracted integ1; a single run outside CI of the decks of
@@ -239,10 +249,10 @@ in signoff/pending.
 | spice/ | block subcircuits; integ1, integ2 and modulator are the levels above the leaf cells |
 | layout/ | the first integrator's Magic script and the script of its picture |
 | rtl/ | controller: synchroniser, clock gate, sequencer, accumulators and combiner |
-| benches/ | ngspice decks, the bench conditions of the whole macro, and the conversion runner with its measurement |
+| benches/ | ngspice decks, the bench conditions of the whole macro, the conversion runner with its measurement, and the machine's pool of simulation slots |
 | signoff/ | configuration, the locked limits and the pending list |
 | sweeps/ | the configuration of the sweep at the crossings of the supply and temperature ranges, run outside CI |
 | model/ | the Python model: loop equations, mode table, digital combination, and its parameters from block runs |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
-| tests/ | unit tests of the model, the measurements, the conversion runner and the logic bench, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | unit tests of the model, the measurements, the conversion runner, the slot pool and the logic bench, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet and its curves, design review and design failures |

@@ -116,6 +116,26 @@ where integ2_hold again ran past the time-out); the range ends and the reference
 sweep outside CI, and so are the crossings of the supply and temperature ranges, as the
 specification's sign-off section allows for longer sweeps.
 
+CI oversubscribed past the landing's limit
+------------------------------------------
+A clean-clone CI of commit 9eafdfb took 137.7 min and failed when the conversion bench at ss_cold
+reached its 100-minute time-out. signoff counts a command bench as one job, so the conversion and
+agreement benches started their conversions side by side inside one job each while signoff filled
+the cores with other jobs, and ``make signoff`` ran both configurations with as many jobs as cores:
+19 to 26 ngspice processes ran on 8 cores. The agreement bench converted three inputs that the
+conversion bench already converted at tt, and the planted model fault reran the model bench at
+every corner after the specification rows. The conversions and the model's block runs now take a
+slot of a machine-wide pool of lock files as large as the cores, which also withholds a slot while
+the machine runs a simulation a core (benches/slots.py); the conversion bench at tt runs the
+model's block runs beside its own conversions for the agreement row; the model fault fails a
+project row with the INL row's bound at tt alone (inl_typical); and the first integrator's
+configuration runs beside the macro's one job at a time. Every conversion log now ends with
+ngspice's statistics. In the clean-clone CI run of commit ff62ec4 (8 cores) at most 10 ngspice
+processes ran at once, the whole run took 56.6 min and 399 min of CPU, the faults 5.0 min, and the
+fifteen codes and the agreement (0.0155 % FS) were those of the earlier runs. That is still above
+the plan's 50 minutes: the fifteen conversions alone took 267 min of CPU, and the run-time row
+stays open in signoff/pending.
+
 Ladder taps at wake-up
 ----------------------
 The first phase after power-down pulled VCM from 0.9 V to 0.63 V, because the plates left floating

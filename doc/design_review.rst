@@ -242,3 +242,44 @@ Review of the plan for the corners, the drawn integrator and the model
      - sweeps/crossings.toml (``make crossings``), outside CI; its last figures and failures are
        in the README and signoff/pending.
 
+
+Review of the plan for run time
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - signoff counts a command bench as one job, so 19 to 26 conversions ran at once on 8 cores;
+       a clean-clone CI took 137.7 min and stopped at the conversion bench's time-out, and a
+       bench's time-out set on 8 cores can fire on the 2 cores a landing may have.
+     - high
+     - Conversions and the model's block runs take slots of a machine-wide pool as large as the
+       cores; each bench's time-out follows its measured run, below the landing's limit.
+     - The clean-clone CI run in the README (wall, CPU and peak processes); the design failures,
+       "CI oversubscribed past the landing's limit".
+   * - T2
+     - The agreement bench converted at tt three inputs that the conversion bench already
+       converted there.
+     - medium
+     - The conversion bench at tt runs the model's block runs beside its five conversions and
+       prints the agreement with its own codes.
+     - Row agree (conv.agree_pct_fs).
+   * - T3
+     - The planted model fault reran the model bench at every corner after the specification
+       rows.
+     - medium
+     - The fault fails a project row with the INL row's bound at tt alone.
+     - Row inl_typical, fault fault_circuit_model.
+   * - T4
+     - The phase generator's slow stages and half of the macro's transistors set the cost of a
+       conversion, so CI stays above the plan's 50 minutes with fifteen conversions.
+     - medium
+     - Delays from one RC into a single stage, shared flop clocks; next work.
+     - Row conversion_time, open in signoff/pending.

@@ -47,20 +47,20 @@ is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Figures from the CI run of commit 6b3b54a (`.ci/run` on a clean clone with an empty HOME, 5904 s);
-each cell is the worst of that corner's runs. That run exited with status 2, because the planted
-fault fault_circuit was not caught: under the raised cascode bias the faulty second amplifier gave
-errors rather than failing values. The next commit plants that fault as short OTA2 cascodes; in
-`signoff run signoff/iadc.toml --only faults` on a clean clone of it, the patched copy failed
-ota2_loop_gain at two corners (44.2 dB at ff_hot against 45.9 dB) with every run giving a value. "extracted integ1" means the bench
-simulated the extracted first integrator with the other blocks as schematics; "model" rows come from
-the model with that corner's block parameters; the logic and flow rows from the controller in Icarus
-and from its routed netlist. integ1_offset reads "no value" because its figure comes from a sampled
-run that the table's reader does not parse; the row itself passed. The same tables are in the
-datasheet. Every failure stands in signoff/pending with its attempts.
+Figures from the clean-clone CI run of commit ff62ec4 (`.ci/run` on a fresh clone with an empty
+HOME, timed on an otherwise idle machine with 8 cores: exit 0, 56.6 min); each cell is the worst of that
+corner's runs. All three planted faults were caught and the first integrator's configuration
+signed off (SIGNOFF PASS); the macro's configuration is open on the three rows that stand in
+signoff/pending (hold_error, hold_drift, startup). The circuits are those of commit 6b3b54a, and
+every figure equals that of its CI run, the fifteen codes included. "extracted integ1" means the
+bench simulated the extracted first integrator with the other blocks as schematics; "model" rows
+come from the model with that corner's block parameters; the logic and flow rows from the
+controller in Icarus and from its routed netlist. integ1_offset reads "no value" because its figure
+comes from a sampled run that the table's reader does not parse; the row itself passed. The same
+tables are in the datasheet.
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
-iadc (signoff/iadc.toml), verdict FAIL:
+iadc (signoff/iadc.toml), verdict OPEN:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
@@ -76,6 +76,7 @@ iadc (signoff/iadc.toml), verdict FAIL:
 | ota2_gain | at least 55 dB | extracted integ1 | 74.63 | 74.51 | 71.61 | pass |
 | ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
 | quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
+| inl_typical | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 |  |  | pass |
 | bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
 | bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
 | wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
@@ -186,7 +187,7 @@ $FLOW_HOME, the kit in $PDK_ROOT, make and Python 3; pytest and NumPy are instal
 set-up target, and matplotlib by `make datasheet`.
 
 Run one conversion of +0.3 V at the typical corner, the first after a long power-down (this also
-builds the controller):
+builds the controller and the first integrator's layout):
 
     make convert
 
@@ -232,15 +233,21 @@ slot is also withheld while the machine already runs as many ngspice processes a
 which counts the decks that signoff starts itself. `make signoff` runs the first integrator's
 configuration beside the macro's one job at a time. The same targets run on 2 cores and on 8.
 
-Run time: one conversion of 0 V at tt took 1012 s of CPU time on one thread (gear integration at
-the default truncation tolerance, with the extracted integ1; a single run outside CI of the decks of
-commit 2747884, measured with /usr/bin/time while two other conversions ran beside it), against
-6 min. The trapezoid took 812 s in the same kind of run but flipped the phase generator's earlier
-mode flops (doc/design_failures.rst, "Mode flops of the phase generator flipped in long runs"). `.ci/run` on a
-clean clone of commit 6b3b54a took 5904 s (98 min) on 8 cores, against the specification's aim of
-30 minutes: its eighteen transistor conversions (fifteen in conv, three in agree) ran beside the
-model's block runs at three corners, the three hold runs and the planted faults. Both figures stand
-in signoff/pending.
+Run time: one conversion of +0.3 V at tt took 881 s of CPU time on one thread with nothing else
+running (75607 accepted and 30199 rejected time points, 392066 iterations, from ngspice's own
+statistics; gear at the default truncation tolerance, extracted integ1; a single run of the convert
+bench outside CI with the conversion deck of commit ff62ec4), against the plan's 6 min. In the
+clean-clone CI run of commit ff62ec4 the fifteen conversions took 953 to 1225 s of CPU each
+(cpu_max_s 1097, 1225 and 1080 s at tt, ss_cold and ff_hot), at most 10 ngspice processes ran at
+once on the 8 cores, and the whole run took 56.6 min of wall and 399 min of CPU; the macro's
+specification rows took 51.5 min and its planted faults 5.0 min after them. The conversion bench
+took 47.3 to 51.4 min a corner there, waits for slots included, the model bench 36.1 to 42.4 min and
+the hold bench 9.1 to 11.5 min, and their time-outs in signoff/iadc.toml (80, 65 and 20 min) are
+about 1.5 times those runs, so that a stalled run fails with its name inside the landing's 120
+minutes. The machine's own speed moves between runs, so the same commit can take longer on another
+day. A run on 2 cores would need at least 200 min, most of it the conversions, and at their present
+cost CI stays above the plan's 50 minutes on 8 cores and the specification's aim of 30. Both figures
+stand in signoff/pending (conversion_time).
 
 ## Layout of the repository
 

@@ -158,14 +158,15 @@ Layout of the first integrator (layout/integ1.tcl; 325.0 um by 287.5 um, 0.093 m
 
 ## Specification rows
 
-Every row at every corner, from the CI run of commit 6b3b54a ("extracted integ1": the bench
+Every row at every corner, from the clean-clone CI run of commit ff62ec4, whose circuits are those
+of commit 6b3b54a and whose figures equal that commit's CI run ("extracted integ1": the bench
 simulated the extracted first integrator with the other blocks as schematics; "model": the model
 with that corner's block parameters). A row that is not met stands in signoff/pending with its
 reason and the attempts made.
 
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
-iadc (signoff/iadc.toml), verdict FAIL:
+iadc (signoff/iadc.toml), verdict OPEN:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
@@ -181,6 +182,7 @@ iadc (signoff/iadc.toml), verdict FAIL:
 | ota2_gain | at least 55 dB | extracted integ1 | 74.63 | 74.51 | 71.61 | pass |
 | ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
 | quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
+| inl_typical | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 |  |  | pass |
 | bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
 | bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
 | wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |

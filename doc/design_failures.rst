@@ -130,11 +130,12 @@ the machine runs a simulation a core (benches/slots.py); the conversion bench at
 model's block runs beside its own conversions for the agreement row; the model fault fails a
 project row with the INL row's bound at tt alone (inl_typical); and the first integrator's
 configuration runs beside the macro's one job at a time. Every conversion log now ends with
-ngspice's statistics. In the clean-clone CI run of commit ff62ec4 (8 cores) at most 10 ngspice
-processes ran at once, the whole run took 56.6 min and 399 min of CPU, the faults 5.0 min, and the
-fifteen codes and the agreement (0.0155 % FS) were those of the earlier runs. That is still above
-the plan's 50 minutes: the fifteen conversions alone took 267 min of CPU, and the run-time row
-stays open in signoff/pending.
+ngspice's statistics. In the clean-clone CI runs of commits ff62ec4 and 46cf22b (8 cores) at most
+10 and 9 ngspice processes ran at once, the whole runs took 56.6 and 70.3 min and 399 and 488 min of
+CPU as the machine's own speed moved, the faults 5.0 and 4.4 min, and the fifteen codes and the
+agreement (0.0155 % FS) were those of the earlier runs. That is still above the plan's 50 minutes:
+the fifteen conversions alone took 267 and 339 min of CPU, and the run-time row stays open in
+signoff/pending.
 
 Ladder taps at wake-up
 ----------------------

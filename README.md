@@ -47,17 +47,17 @@ is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Figures from the clean-clone CI run of commit ff62ec4 (`.ci/run` on a fresh clone with an empty
-HOME, timed on an otherwise idle machine with 8 cores: exit 0, 56.6 min); each cell is the worst of that
-corner's runs. All three planted faults were caught and the first integrator's configuration
+Figures from the clean-clone CI run of commit 46cf22b (`.ci/run` on a fresh clone with an empty
+HOME, timed on an otherwise idle machine with 8 cores: exit 0, 70.3 min); each cell is the worst of
+that corner's runs. All three planted faults were caught and the first integrator's configuration
 signed off (SIGNOFF PASS); the macro's configuration is open on the three rows that stand in
 signoff/pending (hold_error, hold_drift, startup). The circuits are those of commit 6b3b54a, and
 every figure equals that of its CI run, the fifteen codes included. "extracted integ1" means the
 bench simulated the extracted first integrator with the other blocks as schematics; "model" rows
-come from the model with that corner's block parameters; the logic and flow rows from the
-controller in Icarus and from its routed netlist. integ1_offset reads "no value" because its figure
-comes from a sampled run that the table's reader does not parse; the row itself passed. The same
-tables are in the datasheet.
+come from the model with that corner's block parameters; the logic and flow rows from the controller
+in Icarus and from its routed netlist. integ1_offset reads "no value" because its figure comes from
+a sampled run that the table's reader does not parse; the row itself passed. The same tables are in
+the datasheet.
 
 <!-- results: written by doc/results.py from the run folders; do not edit by hand -->
 iadc (signoff/iadc.toml), verdict OPEN:
@@ -234,20 +234,22 @@ which counts the decks that signoff starts itself. `make signoff` runs the first
 configuration beside the macro's one job at a time. The same targets run on 2 cores and on 8.
 
 Run time: one conversion of +0.3 V at tt took 881 s of CPU time on one thread with nothing else
-running (75607 accepted and 30199 rejected time points, 392066 iterations, from ngspice's own
-statistics; gear at the default truncation tolerance, extracted integ1; a single run of the convert
-bench outside CI with the conversion deck of commit ff62ec4), against the plan's 6 min. In the
-clean-clone CI run of commit ff62ec4 the fifteen conversions took 953 to 1225 s of CPU each
-(cpu_max_s 1097, 1225 and 1080 s at tt, ss_cold and ff_hot), at most 10 ngspice processes ran at
-once on the 8 cores, and the whole run took 56.6 min of wall and 399 min of CPU; the macro's
-specification rows took 51.5 min and its planted faults 5.0 min after them. The conversion bench
-took 47.3 to 51.4 min a corner there, waits for slots included, the model bench 36.1 to 42.4 min and
-the hold bench 9.1 to 11.5 min, and their time-outs in signoff/iadc.toml (80, 65 and 20 min) are
-about 1.5 times those runs, so that a stalled run fails with its name inside the landing's 120
-minutes. The machine's own speed moves between runs, so the same commit can take longer on another
-day. A run on 2 cores would need at least 200 min, most of it the conversions, and at their present
-cost CI stays above the plan's 50 minutes on 8 cores and the specification's aim of 30. Both figures
-stand in signoff/pending (conversion_time).
+running, and 1010 s in the same kind of run two hours later (75607 accepted and 30199 rejected time
+points, 392066 iterations in both, from ngspice's own statistics; gear at the default truncation
+tolerance, extracted integ1; single runs of the convert bench outside CI, the second `make convert`
+on a fresh clone of commit 46cf22b), against the plan's 6 min, so the machine's own speed moves by a
+sixth within hours. Two clean-clone CI runs on 8 cores, with the same circuits, codes and figures,
+exited 0: that of commit ff62ec4 took 56.6 min of wall and 399 min of CPU, with at most 10 ngspice
+processes at once and conversions of 953 to 1225 s of CPU each, and that of commit 46cf22b took 70.3
+min and 488 min, with at most 9 processes and conversions of 1096 to 1587 s (cpu_max_s 1370, 1587
+and 1528 s at tt, ss_cold and ff_hot). In the second the macro's specification rows took 65.8 min
+and its planted faults 4.4 min after them; the conversion bench took 47.3 to 65.7 min a corner,
+waits for slots included, the model bench 48.9 to 50.9 min and the hold bench 11.1 to 11.5 min, and
+their time-outs in signoff/iadc.toml (95, 75 and 20 min) are about 1.5 times the longest of those
+runs, so that a stalled run fails with its name inside the landing's 120 minutes. A run on 2 cores
+would need at least 244 min, most of it the conversions, and at their present cost CI stays above
+the plan's 50 minutes on 8 cores and the specification's aim of 30. Both figures stand in
+signoff/pending (conversion_time).
 
 ## Layout of the repository
 

@@ -158,7 +158,7 @@ Layout of the first integrator (layout/integ1.tcl; 325.0 um by 287.5 um, 0.093 m
 
 ## Specification rows
 
-Every row at every corner, from the clean-clone CI run of commit ff62ec4, whose circuits are those
+Every row at every corner, from the clean-clone CI run of commit 46cf22b, whose circuits are those
 of commit 6b3b54a and whose figures equal that commit's CI run ("extracted integ1": the bench
 simulated the extracted first integrator with the other blocks as schematics; "model": the model
 with that corner's block parameters). A row that is not met stands in signoff/pending with its

@@ -58,14 +58,16 @@ setup:
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations side by side, the first integrator's one job at a time, since the
-# macro's conversions and block runs take every core through the pool of benches/slots.py. Each
-# one's verdict is printed, and any FAIL fails the target.
+# The macro's configuration beside the first integrator's and then the phase generator's, those
+# two one job at a time, since the macro's conversions and block runs take every core through the
+# pool of benches/slots.py. Each one's verdict is printed, and any FAIL fails the target.
 signoff: rtl layout
 	mkdir -p build
-	signoff run signoff/integ1.toml -j 1 >build/signoff_integ1.log 2>&1 & integ1=$$!; \
+	{ signoff run signoff/integ1.toml -j 1 >build/signoff_integ1.log 2>&1; s1=$$?; \
+	  signoff run signoff/phases.toml -j 1 >build/signoff_phases.log 2>&1; s2=$$?; \
+	  test $$s1 -eq 0 -a $$s2 -eq 0; } & side=$$!; \
 	status=0; signoff run signoff/iadc.toml || status=1; \
-	wait $$integ1 || status=1; cat build/signoff_integ1.log; \
+	wait $$side || status=1; cat build/signoff_integ1.log build/signoff_phases.log; \
 	exit $$status
 
 # the short benches at the crossings of the specification's ranges, run outside CI and recorded
@@ -78,7 +80,7 @@ sweeps: rtl layout
 
 # the README's results table, from the run folders of the last `make signoff`
 results:
-	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml sweeps/conversions.toml sweeps/crossings.toml
+	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml signoff/phases.toml sweeps/conversions.toml sweeps/crossings.toml
 
 # the datasheet's curves from the run folders of the last `make test`
 datasheet:

@@ -16,7 +16,6 @@ one conversion, the first after a long power-down, released 1 ns before a rising
 * Latches hold a state of their own in power-down. The operating-point solve can leave one at its
 * balance point, where it draws about 100 uA at ff_hot; a real latch settles to one side, so each starts there.
 .ic v(xmod.xquant.qhigh)=0 v(xmod.xquant.qhighb)={vdd} v(xmod.xquant.qlow)=0 v(xmod.xquant.qlowb)={vdd}
-.ic v(xmod.xphases.xcap_rst.s)=0 v(xmod.xphases.xcap_hold.s)=0 v(xmod.xphases.xcap_step2.s)=0 v(xmod.xphases.xcap_pre.s)=0
 
 .save v(xmod.w1p) v(xmod.w1n) v(xmod.w2p) v(xmod.w2n) v(xmod.vbn) v(xmod.vbp) v(xmod.rst2) v(vdd) i(vdd) v(pd)
 .save v(ready) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)

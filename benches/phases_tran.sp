@@ -221,9 +221,44 @@ if p2_fall_t > p1_rise_t
   let edge_ns = p2_fall_t*1e9
 end
 
-* mode capture instant after clk crosses mid-rail; the mode inputs must hold until then
-meas tran capture_t trig v(clk) val=vh rise=1 from=6.05u targ v(x1.cka) val=vh rise=1 from=6.05u
-let capture_ns = capture_t*1e9
+* phase 1's extension, from the strobe's rise to p1's fall: the comparators decide inside it
+* strobe's fall ahead of the rise of phase 2, which closes the DAC on the decision
+* mode capture: the capture latches close as ca falls, after the falling clk edge
+let ext = 1
+let lead = 1
+let cap_min = 1
+let cap_max = 0
+let k = 4
+while k < 23
+  if (k < 12) | (k > 19)
+    let te = 100n + k*1u
+    let tm = 600n + k*1u
+    let tn = tm + 500n
+    meas tran stbrise when v(stb)=vh rise=1 from=$&tm to=$&tn
+    meas tran stbfall when v(stb)=vh fall=1 from=$&te to=$&tm
+    meas tran p1f when v(p1)=vh fall=1 from=$&tm to=$&tn
+    meas tran p2r when v(p2)=vh rise=1 from=$&tm to=$&tn
+    meas tran clkf when v(clk)=vh fall=1 from=$&tm to=$&tn
+    meas tran capf when v(x1.ca)=vh fall=1 from=$&tm to=$&tn
+    if p1f - stbrise < ext
+      let ext = p1f - stbrise
+    end
+    if p2r - stbfall < lead
+      let lead = p2r - stbfall
+    end
+    if capf - clkf < cap_min
+      let cap_min = capf - clkf
+    end
+    if capf - clkf > cap_max
+      let cap_max = capf - clkf
+    end
+  end
+  let k = k + 1
+end
+let extension_ns = ext*1e9
+let strobe_lead_ns = lead*1e9
+let capture_ns = cap_min*1e9
+let capture_max_ns = cap_max*1e9
 
 * supply current converting and powered down with clk running
 meas tran iact avg i(vsup) from=5.1u to=12.1u
@@ -241,7 +276,10 @@ echo "mode_seen = $&mode_seen"
 echo "pd_state_ok = $&pd_state_ok"
 echo "release_ok = $&release_ok"
 echo "edge_ns = $&edge_ns"
+echo "extension_ns = $&extension_ns"
+echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "capture_ns = $&capture_ns"
+echo "capture_max_ns = $&capture_max_ns"
 echo "idd_active_ua = $&idd_active_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
 .endc

@@ -137,6 +137,59 @@ agreement (0.0155 % FS) were those of the earlier runs. That is still above the 
 the fifteen conversions alone took 267 and 339 min of CPU, and the run-time row stays open in
 signoff/pending.
 
+Phase generator rebuilt
+-----------------------
+The phase generator set half of a conversion's devices (458 of its MOSFETs) and delayed with 24
+long-channel inverters that fired one after another after each clock edge, and it captured the
+modes on the rising clock edge on which the controller changes them. Each delay is now one RC of
+the kit's high-resistance poly (0.35 um wide) and a MIM capacitor into a single inverter with
+0.5 um channels, squared by a minimum one; the modes are captured in the gap after phase 1 and
+applied in the gap after phase 2, and the block holds 308 MOSFETs. Four designs of the mode path
+failed on the way, each in the mode-flips bench (phases_flips, 108 clocks with two power-down
+cycles, tt):
+
+- Capture latches clocked by p1 and an update latch open in the 8 ns between the p2 fall's delay
+  and the gap's end: the capture latches opened 21 ps before the update window closed, and 51 and
+  5 modes changed a clock early under gear and under the trapezoid.
+- The same with the capture latches on the gap delay of p1: no flip under gear (the window closed
+  7.3 ns before they opened), 207 under the trapezoid, which stepped 10 ns across the 8 ns update
+  window, so that no solved point saw it open.
+- Update by master-slave pairs on one clock: within one time step the master opened while its
+  slave was still open, and modes slipped a clock early (106 and 206 flips, then 289 and 6 with a
+  slave clock that waited for the master's).
+- With every latch window at least a gap long, storage nodes of a few fF still flipped within one
+  step with their clocks and inputs at rest (289 flips under gear): a level of 1.8 V on 2 fF is a
+  charge below the solver's charge tolerance (10 fC), so the error control accepted a step in
+  which Newton had carried a latch to its other state. 5 fF on each storage node left 7 flips under
+  gear and 2 under the trapezoid; 10 fF none under gear and 8 under the trapezoid, where an update
+  latch that opened onto the output of a capture latch, which was also a node of that latch's
+  loop, tipped it with its own charge; with the capture latch's output from an inverter outside
+  its loop, one update latch still tipped under the trapezoid as it closed.
+
+The design now: the capture latches are transparent from the rise of ck1s, which ends p1, to the
+fall of p2n, which starts p2, and close 33 to 61 ns after the falling clock edge (phases_tran,
+five corners), half a clock after the controller changed the modes; the update latches are transparent from 4 ns after p2
+falls to the falling clock edge and close about 25 ns before the capture latches open. Both ends
+of every window are edges of the loaded phase outputs, which a transient resolves. The capture
+latch drives the update latch from an inverter outside its loop, the storage nodes carry 10 fF
+(capture) and 20 fF (update), and the update window cannot open until the capture latches are
+shut. The latency is that of the rising-edge capture, so the controller's timing table, the logic
+bench and the model are unchanged, and flow/constraint.sdc sets the mode outputs' delays against
+the falling edge.
+
+Run time: one conversion of 0 V at tt, one thread, alone and one after the other on the same
+machine (convert bench at 0 V outside CI): 802 s of CPU with the old phase generator (circuits of
+commit 9eafdfb; 73750 accepted and 29419 rejected time points, 381797 iterations, code 36) and
+695 s with the new one (72892, 28936 and 405761, code 36), 0.87 of it, against the bar of 0.6.
+The time points did not fall: the slow stages were not what set the steps, and the saving is the
+150 devices fewer. The profile that gave 0.67 had shortened the delays, so its phases also moved
+(its code moved from 10777 to 10770). conversion_time stays in signoff/pending.
+
+Supply current: an RC delay draws no static current; each delay's capacitor is charged and
+discharged once a clock (25 to 50 fF, 0.04 to 0.09 uA each at 1 MHz) and its slow stage's channels
+are long to bound the crowbar current. phases_tran at tt gives 8.46 uA converting with the bench's
+27 loads of 250 fF, as before the rebuild (8.46 uA), so the macro's 137 of 140 uA are unchanged.
+
 Ladder taps at wake-up
 ----------------------
 The first phase after power-down pulled VCM from 0.9 V to 0.63 V, because the plates left floating

@@ -281,5 +281,50 @@ Review of the plan for run time
      - The phase generator's slow stages and half of the macro's transistors set the cost of a
        conversion, so CI stays above the plan's 50 minutes with fifteen conversions.
      - medium
-     - Delays from one RC into a single stage, shared flop clocks; next work.
-     - Row conversion_time, open in signoff/pending.
+     - Delays from one RC into a single stage, shared latch clocks (R10 below).
+     - The conversion timed alone before and after the rebuild, and the clean-clone CI run, in the
+       README; row conversion_time in signoff/pending while a bar is missed.
+
+Review of the whole circuit built
+---------------------------------
+
+The whole circuit was reviewed from its netlists, its CI runs and a profile of one conversion.
+Only its findings R9 and R10, on the phase generator, are entered here so far; the others (the
+first amplifier's range, the supply budget, start-up, the SQNR row and the sweeps) are open work
+and are not yet entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The phase generator captured RST, HOLD, STEP2 and PRE on the rising clock edge on which the
+       controller changes them, a hold race of a few gate delays that moves with the corner; a
+       miss is a one-clock mode slip of up to 0.025 % FS that passes every row. Its mode flops
+       dropped a held level within one time step under gear at ff_hot and under the trapezoid
+       elsewhere.
+     - medium
+     - Capture latches transparent in the gap after phase 1, closing 33 to 61 ns after the falling
+       clock edge; update latches transparent from 4 ns after phase 2 falls to the falling edge;
+       each domain on one buffered pair, every latch window at least a gap long with loaded phase
+       edges at its ends, 10 or 20 fF on each storage node, latch outputs outside the loops. The
+       latency is unchanged and the controller's timing table stays.
+     - Configuration signoff/phases.toml at tt, ss_cold, ff_hot and the two crossed corners, in CI:
+       rows phases_mode_flips and phases_mode_flips_trap (the mode-flips bench under gear and
+       under the trapezoid, over 108 clocks with two power-down cycles), phases_flop_clock_gap,
+       phases_flop_clock_overlap, phases_capture (printed) and the phases_tran timing rows; the
+       controller's output delays against the falling edge in flow/constraint.sdc (rows
+       flow_setup, flow_hold); the design failures, "Phase generator rebuilt".
+   * - R10
+     - One conversion cost about 1000 s of CPU: 24 long-channel inverters fired one after another
+       after each clock edge, and the phase generator held 382 (later 458) of the macro's MOSFETs.
+     - medium
+     - Each delay one RC of the kit's high-resistance poly and a MIM capacitor into a single
+       inverter, squared by a second; latches without private clock inverters.
+     - A conversion of 0 V at tt timed alone before and after the rebuild (README, run time);
+       row conversion_time in signoff/pending while a bar is missed.

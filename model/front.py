@@ -91,8 +91,9 @@ def figures(waves, bench):
     if len(step2) == 0:
         raise FrontError("no step-2 clock in the waveforms")
 
-    # The phase generator's mode flops can tip in a long run (signoff/pending, mode_flops): a step-1
-    # phase after step 2 has begun, or a jump of the held value, ends the clocks that are read.
+    # A mode that tips in a long run (a step-1 phase after step 2 has begun), or a jump of the held
+    # value, ends the clocks that are read; the phase generator's latches are held to no flip by the
+    # mode-flips bench, and this keeps a tip from reading as a hold error.
     relapse = step1[step1 > step2[0]]
     end = relapse[0] if len(relapse) else np.inf
     step1 = step1[step1 < step2[0]]

@@ -1,0 +1,5 @@
+mode flips of a phases stub: holdq dips to 0.6 vdd for 20 ns between updates
+.include tests/cases/phases_flips_stub.inc
+.include tests/cases/phases_flips_harness.inc
+.param dip={0.6*vdd}
+.end

@@ -191,8 +191,9 @@ builds the controller and the first integrator's layout):
 
     make convert
 
-Run the tests, then `signoff run` on each configuration in signoff/ (the first integrator's and the
-whole macro's), and print signoff/pending, the list of what is not met or not built yet:
+Run the tests, then `signoff run` on each configuration in signoff/ (the whole macro's, the first
+integrator's and the phase generator's), and print signoff/pending, the list of what is not met or
+not built yet:
 
     make test
 
@@ -231,7 +232,18 @@ the model's block runs each take a slot of a pool as large as the machine's core
 (benches/slots.py, lock files in /tmp/iadc-ngspice-slots that every copy of the project shares); a
 slot is also withheld while the machine already runs as many ngspice processes as it has cores,
 which counts the decks that signoff starts itself. `make signoff` runs the first integrator's
-configuration beside the macro's one job at a time. The same targets run on 2 cores and on 8.
+configuration and then the phase generator's beside the macro's, one job at a time. The same targets
+run on 2 cores and on 8.
+
+The phase generator's own configuration (signoff/phases.toml) runs its timing bench (phases_tran)
+and the mode-flips bench at tt, ss_cold, ff_hot and at the two crossings where the passives sit
+opposite the transistors, since its delays follow the resistor and capacitor corner. The mode-flips
+bench (benches/phases_flips.sp under gear, benches/phases_flips_trap.sp under the trapezoid) runs
+the block alone over 108 judged clocks of every mode change of a conversion and two power-down
+cycles, with the conversion bench's step limits, and counts each mode level that leaves the
+controller's level between two updates; its measurement (benches/phases_flips_meas.inc) stops the
+deck with an error when a node or a measure is missing, and tests/test_phases_flips.py holds it to
+stub decks in tests/cases/.
 
 Run time: one conversion of +0.3 V at tt took 881 s of CPU time on one thread with nothing else
 running, and 1010 s in the same kind of run two hours later (75607 accepted and 30199 rejected time

@@ -222,9 +222,9 @@ integ1 (signoff/integ1.toml), verdict PASS:
 
 - hold_error and hold_drift: after a step-2 clock with D2 = -1 the DAC plates pull the held residue
   down and OTA2 does not recover within phi1 (9.1 and 6.2 mV at the end of phi1 at tt and ss_cold,
-  4.1 and 1.1 mV of drift over step 2). At ff_hot the hold bench read 1964 mV, because the phase
-  generator's hold and step-2 mode flops fell to 0 at an update edge at 36.5 us under gear (row
-  mode_flops); its 26 clocks before that read at most 5.2 mV. The model carries the measured error,
+  4.1 and 1.1 mV of drift over step 2). At ff_hot the hold bench read 1964 mV, because the hold and
+  step-2 mode flops of the phase generator of that design fell to 0 at an update edge at 36.5 us
+  under gear; its 26 clocks before that read at most 5.2 mV. The model carries the measured error,
   and its INL stays within the row.
 - startup: the output common modes settle 2.5 to 5.5 us after the conversion starts, although the
   conversion starts 3.0 us after release and its codes meet the bow rows.

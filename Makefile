@@ -80,7 +80,7 @@ sweeps: rtl layout
 
 # the README's results table, from the run folders of the last `make signoff`
 results:
-	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml signoff/phases.toml sweeps/conversions.toml sweeps/crossings.toml
+	$(PYTHON) doc/results.py signoff/iadc.toml signoff/integ1.toml signoff/phases.toml
 
 # the datasheet's curves from the run folders of the last `make test`
 datasheet:

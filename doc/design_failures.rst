@@ -144,7 +144,9 @@ long-channel inverters that fired one after another after each clock edge, and i
 modes on the rising clock edge on which the controller changes them. Each delay is now one RC of
 the kit's high-resistance poly (0.35 um wide) and a MIM capacitor into a single inverter with
 0.5 um channels, squared by a minimum one; the modes are captured in the gap after phase 1 and
-applied in the gap after phase 2, and the block holds 308 MOSFETs. Four designs of the mode path
+applied in the gap after phase 2, and the block holds 308 MOSFETs (thirteen output pairs and the
+strobe driver 66, eight mode latches 80, seven delays 32, gates 130), against an aim of 150 that
+the output pairs and latches alone nearly fill. Four designs of the mode path
 failed on the way, each in the mode-flips bench (phases_flips, 108 clocks with two power-down
 cycles, tt):
 
@@ -183,12 +185,18 @@ commit 9eafdfb; 73750 accepted and 29419 rejected time points, 381797 iterations
 695 s with the new one (72892, 28936 and 405761, code 36), 0.87 of it, against the bar of 0.6.
 The time points did not fall: the slow stages were not what set the steps, and the saving is the
 150 devices fewer. The profile that gave 0.67 had shortened the delays, so its phases also moved
-(its code moved from 10777 to 10770). conversion_time stays in signoff/pending.
+(its code moved from 10777 to 10770). Beside the rest of CI the conversions cost less than that
+ratio says: 662 to 805 s each in the clean-clone CI run of commit 91c4c6e against 953 to 1587 s in
+the runs of commits ff62ec4 and 46cf22b, and the whole run took 44.6 min and 297 min of CPU on 8
+cores, within the plan's 50 minutes but not its 200 min of CPU. conversion_time stays in
+signoff/pending.
 
 Supply current: an RC delay draws no static current; each delay's capacitor is charged and
 discharged once a clock (25 to 50 fF, 0.04 to 0.09 uA each at 1 MHz) and its slow stage's channels
 are long to bound the crowbar current. phases_tran at tt gives 8.46 uA converting with the bench's
-27 loads of 250 fF, as before the rebuild (8.46 uA), so the macro's 137 of 140 uA are unchanged.
+27 loads of 250 fF, as before the rebuild (8.46 uA), so the macro's 137 of 140 uA are unchanged; at
+ff_hot 10.82 uA converting and 2.31 uA powered down against 11.07 and 2.68 uA (phases_tran of each
+design, schematic).
 
 Ladder taps at wake-up
 ----------------------
@@ -380,8 +388,10 @@ balance point with 53 uA through each side, and the DAC-decision inverter after 
 input at mid-rail. The operating-point solve had found the latch's unstable solution, which nothing
 disturbs while the strobe is held low in power-down; the same deck with a block's supply split off read
 3.4 uA, since the solve then landed on one side. A physical latch leaves that point at once, so the
-conversion bench now starts the comparators' output latches and the slave latches of the four capture
-flops on one side, as it starts the other floating nodes at a rail. The latches still hold whatever
+conversion bench now starts the comparators' output latches on one side, as it starts the other
+floating nodes at a rail (it did the same for the slave latches of the old phase generator's capture
+flops; the rebuilt one's capture latches are transparent in power-down and its update latches forced,
+so none of its latches is left to the solve). The latches still hold whatever
 state they power up in, which only moves the leakage at ff_hot by some 50 nA.
 
 Start-up, third attempt

@@ -47,12 +47,26 @@ is made by layout/png.py (`make png`) from the GDS that `make layout` builds.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 46cf22b (`.ci/run` on a fresh clone with an empty
-HOME, timed on an otherwise idle machine with 8 cores: exit 0, 70.3 min); each cell is the worst of
-that corner's runs. All three planted faults were caught and the first integrator's configuration
-signed off (SIGNOFF PASS); the macro's configuration is open on the three rows that stand in
-signoff/pending (hold_error, hold_drift, startup). The circuits are those of commit 6b3b54a, and
-every figure equals that of its CI run, the fifteen codes included. "extracted integ1" means the
+Figures from the clean-clone CI run of commit 91c4c6e (`.ci/run` on a fresh clone with an empty
+HOME, timed on an otherwise idle machine with 8 cores: exit 0, 44.6 min), the first with the
+rebuilt phase generator; each cell is the worst of that corner's runs. All three planted faults
+were caught, and the first integrator's and the phase generator's configurations signed off
+(SIGNOFF PASS); the macro's configuration is open on the three rows that stand in signoff/pending
+(hold_error, hold_drift, startup). The fifteen codes against those of commit 9eafdfb, whose circuits
+had the old phase generator (the same five inputs, same run conditions):
+
+| input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -0.6 V | -21440 (-21442) | -21440 (-21441) | -21438 (-21436) |
+| 0 | 36 (36) | 31 (31) | 41 (41) |
+| 0.36 mV | 49 (49) | 44 (43) | 54 (54) |
+| +0.3 V | 10776 (10777) | 10765 (10764) | 10784 (10782) |
+| +0.6 V | 21508 (21511) | 21500 (21499) | 21518 (21518) |
+
+No code moved by more than 3, and every binding row that was met stays met. The hold bench at
+ff_hot, where the old mode flops had fallen (1964 mV), now reads 12.8 mV, a figure of the hold
+error itself, as 9.4 and 11.6 mV at tt and ss_cold (9.1 and 6.2 mV with the old phase generator,
+whose different gaps moved the ss_cold figure). "extracted integ1" means the
 bench simulated the extracted first integrator with the other blocks as schematics; "model" rows
 come from the model with that corner's block parameters; the logic and flow rows from the controller
 in Icarus and from its routed netlist. integ1_offset reads "no value" because its figure comes from
@@ -64,9 +78,9 @@ iadc (signoff/iadc.toml), verdict OPEN:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| residue_step | 10 to 16 codes | extracted integ1 | 13 | 12 | 13 | pass |
-| hold_error | at most 1 mV | extracted integ1 | 9.099 | 6.239 | 1964 | fail |
-| hold_drift | at most 1 mV | extracted integ1 | 4.104 | 1.113 | 1957 | fail |
+| residue_step | 10 to 16 codes | extracted integ1 | 13 | 13 | 13 | pass |
+| hold_error | at most 1 mV | extracted integ1 | 9.381 | 11.57 | 12.76 | fail |
+| hold_drift | at most 1 mV | extracted integ1 | 4.545 | 3.924 | 5.53 | fail |
 | ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
 | ota1_crossing | at least 4.3 MHz | extracted integ1 | 4.921 | 5.969 | 4.707 | pass |
@@ -77,30 +91,30 @@ iadc (signoff/iadc.toml), verdict OPEN:
 | ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
 | quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
 | inl_typical | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 |  |  | pass |
-| bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
-| bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
-| wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
+| bow | at most 0.03 % FS | extracted integ1 | 0.0062 | 0.0007751 | 0.006975 | pass |
+| bow_typical | at most 0.015 % FS | extracted integ1 | 0.0062 |  |  | pass |
+| wake | at most 5 us | extracted integ1 | 3.011 | 3.016 | 3.009 | pass |
 | ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 | integ1_offset | -6 to 6 mV | extracted integ1 | no value | no value | no value | pass |
-| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008035 | pass |
+| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008805 | pass |
 | idd_active | at most 140 uA | extracted integ1 | 133.3 |  |  | pass |
-| idd_pd | at most 0.5 uA | extracted integ1 | 0.02928 |  |  | pass |
-| idd_active_logic | at most 140 uA | routed controller | 3.542 |  |  | pass |
-| idd_pd_logic | at most 0.5 uA | routed controller | 0.1002 |  |  | pass |
+| idd_pd | at most 0.5 uA | extracted integ1 | 0.02817 |  |  | pass |
+| idd_active_logic | at most 140 uA | routed controller | 3.54 |  |  | pass |
+| idd_pd_logic | at most 0.5 uA | routed controller | 0.1001 |  |  | pass |
 | noise | at most 40 uV | model, from blocks with extracted integ1 | 66.75 | 56.91 | 76.95 | not judged |
-| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.59 | 86.72 | 86.18 | not judged |
-| function_typical | at most 0.5 % FS | extracted integ1 | 0.09611 |  |  | pass |
-| function | at most 1 % FS | extracted integ1 | 0.09611 | 0.09766 | 0.1054 | pass |
+| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.46 | 86.94 | 85.74 | not judged |
+| function_typical | at most 0.5 % FS | extracted integ1 | 0.09921 |  |  | pass |
+| function | at most 1 % FS | extracted integ1 | 0.09921 | 0.09921 | 0.1023 | pass |
 | ota1_cm_pm | at least 45 deg | extracted integ1 | 89.13 | 91.24 | 88.26 | pass |
 | ota2_pm | at least 60 deg | extracted integ1 | 63.24 | 66.35 | 62.58 | pass |
 | ota2_cm_pm | at least 45 deg | extracted integ1 | 87.08 | 86.02 | 87.3 | pass |
-| startup | at least 0 us | extracted integ1 | -5.453 | -5.458 | -3.465 | fail |
-| agree | at most 0.05 % FS | model and extracted integ1 | 0.0155 |  |  | pass |
+| startup | at least 0 us | extracted integ1 | -5.456 | -5.457 | -2.47 | fail |
+| agree | at most 0.05 % FS | model and extracted integ1 | 0.01085 |  |  | pass |
 | logic_bench | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | logic_reset | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | flow_violations | at most 0 | routed controller | 0 |  |  | pass |
 | flow_setup | at least 0 ns | routed controller | 438.4 |  |  | pass |
-| flow_hold | at least 0 ns | routed controller | 0.2755 |  |  | pass |
+| flow_hold | at least 0 ns | routed controller | 0.2743 |  |  | pass |
 
 integ1 (signoff/integ1.toml), verdict PASS:
 
@@ -109,6 +123,30 @@ integ1 (signoff/integ1.toml), verdict PASS:
 | ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
 | ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
+
+phases (signoff/phases.toml), verdict PASS:
+
+| row | limit | source | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc | verdict |
+|---|---|---|---|---|---|---|---|---|
+| phases_gap | at least 2 ns | schematic | 11.87 | 17.92 | 8.93 | 10.78 | 15.55 | pass |
+| phases_early | at least 2 ns | schematic | 4.055 | 6.04 | 2.834 | 3.84 | 4.884 | pass |
+| phases_extension | at least 15 ns | schematic | 29.66 | 40.87 | 23.23 | 24.71 | 39.38 | pass |
+| phases_strobe_lead | at least 0 ns | schematic | 542.3 | 560 | 532.2 | 536.7 | 554.8 | pass |
+| phases_capture | at least 0 ns | schematic | 42.64 | 60.73 | 32.72 | 37.23 | 55.15 | not judged |
+| phases_capture_max | at most 500 ns | schematic | 43.13 | 60.88 | 32.88 | 37.38 | 55.84 | not judged |
+| phases_edge | at most 2 ns | schematic | 1.338 | 1.804 | 1.139 | 1.454 | 1.362 | pass |
+| phases_mode_after_p2 | at least 0 ns | schematic | 4.985 | 7.202 | 4.087 | 5.169 | 6.282 | pass |
+| phases_mode_before_p1 | at least 0 ns | schematic | 6.547 | 10.43 | 4.667 | 5.65 | 9.199 | pass |
+| phases_mode_edges | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_modes | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_power_down | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_release | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_mode_flips | at most 0 flips | schematic | 0 | 0 | 0 | 0 | 0 | pass |
+| phases_mode_flips_trap | at most 0 flips | schematic | 0 | 0 | 0 | 0 | 0 | pass |
+| phases_flips_clocks | at least 100 clocks | schematic | 108 | 108 | 108 | 108 | 108 | pass |
+| phases_flips_trap_clocks | at least 100 clocks | schematic | 108 | 108 | 108 | 108 | 108 | pass |
+| phases_flop_clock_gap | at least 0 ns | schematic | 23.05 | 30.97 | 17.73 | 17.74 | 30.52 | pass |
+| phases_flop_clock_overlap | at most 0 ns | schematic | 0 | 0 | 0 | 0 | 0 | pass |
 
 <!-- end of results -->
 
@@ -137,7 +175,7 @@ temperature crossings at each corner. The loop-gain rows come from a run of the 
 benches on the design of commit 6b3b54a (schematic integ1, a single `signoff sim` outside CI). The
 hold rows come from the CI run of commit 2747884, when the sweep still ran in CI; at tt its worst,
 111 mV, was the crossing at 1.7 V, -40 C, where the earlier mode flops flipped, and a single run of
-that crossing with the present flops read 7.66 mV (error) and 4.23 mV (drift). The hold bench has
+that crossing with the flops of commit 6b3b54a read 7.66 mV (error) and 4.23 mV (drift). The hold bench has
 not been run at the other crossings on the present design.
 
 | row | limit | tt | ss_highrc | ff_lowrc | ss_lowrc | ff_highrc | verdict |
@@ -162,7 +200,9 @@ cascodes share too little headroom. The sinks' margin at ss_lowrc, 85 C comes fr
 resistors at their low corner. With those resistors at l=42 the same benches gave 66.3 and 63.1 mV
 there, a change that is not in the design yet (doc/design_failures.rst). The block benches of the
 sweep (comparator, bias, ladder, phase generator, switch) passed at ss_lowrc and ff_highrc in the CI
-run of commit 2747884 and have not been run since. Every failure stands in signoff/pending.
+run of commit 2747884 and have not been run since in this sweep; the phase generator's timing
+bench now runs in CI at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc in its own configuration (the
+table above). Every failure stands in signoff/pending.
 
 
 ## Pins
@@ -245,23 +285,22 @@ controller's level between two updates; its measurement (benches/phases_flips_me
 deck with an error when a node or a measure is missing, and tests/test_phases_flips.py holds it to
 stub decks in tests/cases/.
 
-Run time: one conversion of +0.3 V at tt took 881 s of CPU time on one thread with nothing else
-running, and 1010 s in the same kind of run two hours later (75607 accepted and 30199 rejected time
-points, 392066 iterations in both, from ngspice's own statistics; gear at the default truncation
-tolerance, extracted integ1; single runs of the convert bench outside CI, the second `make convert`
-on a fresh clone of commit 46cf22b), against the plan's 6 min, so the machine's own speed moves by a
-sixth within hours. Two clean-clone CI runs on 8 cores, with the same circuits, codes and figures,
-exited 0: that of commit ff62ec4 took 56.6 min of wall and 399 min of CPU, with at most 10 ngspice
-processes at once and conversions of 953 to 1225 s of CPU each, and that of commit 46cf22b took 70.3
-min and 488 min, with at most 9 processes and conversions of 1096 to 1587 s (cpu_max_s 1370, 1587
-and 1528 s at tt, ss_cold and ff_hot). In the second the macro's specification rows took 65.8 min
-and its planted faults 4.4 min after them; the conversion bench took 47.3 to 65.7 min a corner,
-waits for slots included, the model bench 48.9 to 50.9 min and the hold bench 11.1 to 11.5 min, and
-their time-outs in signoff/iadc.toml (95, 75 and 20 min) are about 1.5 times the longest of those
-runs, so that a stalled run fails with its name inside the landing's 120 minutes. A run on 2 cores
-would need at least 244 min, most of it the conversions, and at their present cost CI stays above
-the plan's 50 minutes on 8 cores and the specification's aim of 30. Both figures stand in
-signoff/pending (conversion_time).
+Run time: one conversion of 0 V at tt, on one thread with nothing else running, took 802 s of CPU
+with the phase generator of commit 9eafdfb and 695 s with the rebuilt one, timed one after the other
+on the same machine (convert bench at 0 V outside CI, 2026-12-25; code 36 in both), 0.87 of it
+against the bar of 0.6. The time points hardly moved (73750 and 72892 accepted, 29419 and 28936
+rejected), so the old slow stages were not what set the solver's steps, and the saving is the 150
+devices fewer (design failures, "Phase generator rebuilt"). The clean-clone CI run of commit 91c4c6e
+on 8 cores exited 0 in 44.6 min of wall and 297 min of CPU, with at most 9 ngspice processes at once
+and largest process 0.75 GB; its fifteen conversions took 662 to 805 s of CPU each beside the rest
+(953 to 1587 s in the runs of commits ff62ec4 and 46cf22b, with the old phase generator, which took
+56.6 and 70.3 min and 399 and 488 min of CPU). The macro's specification rows took 41.2 min and
+their planted faults 3.4 min after them; the conversion bench took 27.9 to 41.1 min a corner, waits
+for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, below their
+time-outs in signoff/iadc.toml (95, 75 and 20 min, set from the longer runs of the old phase
+generator). A run on 2 cores would need at least 148 min, past the landing's 120, and CI stays above
+the plan's 200 min of CPU and the specification's aim of 30 minutes on 8 cores: conversion_time
+stays in signoff/pending with these figures.
 
 ## Layout of the repository
 

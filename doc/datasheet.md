@@ -67,16 +67,16 @@ common-mode loops.
 ## Transfer, gain and offset
 
 The input is U = V(INP) - V(INN). Ideally CODE = 64512 U / 1.8 V, so +0.6 V gives 21504 and one code
-is 27.9 uV. The untrimmed codes of the transistor conversions at each corner (extracted integ1, CI
-run of commit 6b3b54a):
+is 27.9 uV. The untrimmed codes of the transistor conversions at each corner (extracted integ1,
+clean-clone CI run of commit 91c4c6e, the rebuilt phase generator):
 
 | input | ideal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -0.6 V | -21504 | -21442 | -21441 | -21436 |
+| -0.6 V | -21504 | -21440 | -21440 | -21438 |
 | 0 | 0 | 36 | 31 | 41 |
-| 0.36 mV | 12.9 | 49 | 43 | 54 |
-| +0.3 V | 10752 | 10777 | 10764 | 10782 |
-| +0.6 V | 21504 | 21511 | 21499 | 21518 |
+| 0.36 mV | 12.9 | 49 | 44 | 54 |
+| +0.3 V | 10752 | 10776 | 10765 | 10784 |
+| +0.6 V | 21504 | 21508 | 21500 | 21518 |
 
 From the codes at ±0.6 V the untrimmed gain is 0.128 % (tt), 0.158 % (ss_cold) and 0.126 % (ff_hot)
 below ideal, and the offset, their midpoint, is 34.5, 29 and 41 codes (0.96, 0.81 and 1.14 mV) at
@@ -100,15 +100,17 @@ linearity; the bow with 2 kohm was not run.
 | state | analog (conv, tt) | controller (flow, tt library) | total | limit |
 |---|---|---|---|---|
 | converting | 133.3 uA | 3.54 uA | 136.9 uA | 140 uA |
-| powered down | 0.029 uA | 0.100 uA | 0.129 uA | 0.5 uA |
+| powered down | 0.028 uA | 0.100 uA | 0.128 uA | 0.5 uA |
 
 Reference current is not included. The analog currents come from the conversion transients (extracted
 integ1), the controller's from the power report of the routed netlist with the activity of a
 gate-level simulation of conversions and of power-down. Powered down, the macro drew 0.008 uA at
-ss_cold and 3.68 uA at ff_hot in the same run. The specification bounds the powered-down
+ss_cold and 3.54 uA at ff_hot in the same run. The specification bounds the powered-down
 current at the typical corner only. At ff_hot it is the subthreshold leakage of the logic's
 regular-vt pfets (phase generator 2.2 uA, quantizer 0.67 uA, DAC decoder 0.50 uA, from a run of the
-conversion bench held in power-down with each block's supply apart, outside CI).
+conversion bench held in power-down with each block's supply apart, outside CI, with the phase
+generator before its rebuild; the rebuilt one alone draws 2.31 uA there in phases_tran, against
+2.68 uA for the old one in the same bench).
 
 ## Linearity and noise
 
@@ -116,16 +118,16 @@ The model (model/) takes every parameter from block runs at the corner: capacito
 netlist with the kit's MIM parameters, the extracted couplings into the sampling plates, loop gain
 against output level and crossing of both integrators, the comparator threshold, the reference at the
 DAC and the input at the sampling caps, the hold bench's step-2 errors, and OTA1's sampled noise from
-.noise. Its figures in the CI run of commit 6b3b54a:
+.noise. Its figures in the clean-clone CI run of commit 91c4c6e:
 
 | figure | tt | ss_cold | ff_hot | note |
 |---|---|---|---|---|
-| inl_pct_fs (endpoint INL over ±0.8 V, worst of nominal and five seeded mismatch draws) | 0.0073 | 0.0057 | 0.0080 | row inl, at most 0.03 % FS |
+| inl_pct_fs (endpoint INL over ±0.8 V, worst of nominal and five seeded mismatch draws) | 0.0073 | 0.0057 | 0.0088 | row inl, at most 0.03 % FS |
 | noise_uv (input-referred rms a conversion) | 66.7 | 56.9 | 77.0 | stretch row, at most 40 uV; not met |
-| sqnr_db (-3 dBFS, gain and offset fitted out) | 86.6 | 86.7 | 86.2 | stretch row, at least 98 dB; not met |
+| sqnr_db (-3 dBFS, gain and offset fitted out) | 86.5 | 86.9 | 85.7 | stretch row, at least 98 dB; not met |
 | peak W1' over ±0.9 V, ±6 mV offset (V) | 0.493 | 0.487 | 0.498 | differential |
-| peak W2' (V) | 0.685 | 0.652 | 0.703 | differential |
-| peak X | 0.96 | 0.91 | 0.91 | step 2 is stable for X below 1 |
+| peak W2' (V) | 0.685 | 0.652 | 0.693 | differential |
+| peak X | 0.96 | 0.90 | 0.89 | step 2 is stable for X below 1 |
 | reference at the DAC (V) | 0.8957 | 0.8961 | 0.8953 | from 0.9 V at the source |
 | input at the sampling caps / input at the pins | 0.99775 | 0.99750 | 0.99798 | 1 kohm and 1 nF a side |
 
@@ -135,8 +137,8 @@ of reach by design; the model's figure is lower because it also counts the corne
 
 ## Curves
 
-INL against input at each corner (model, parameters from the block runs of the CI run of commit
-6b3b54a):
+INL against input at each corner (model, parameters from the block runs of the clean-clone CI run
+of commit 91c4c6e):
 
 ![INL](inl.png)
 
@@ -158,8 +160,8 @@ Layout of the first integrator (layout/integ1.tcl; 325.0 um by 287.5 um, 0.093 m
 
 ## Specification rows
 
-Every row at every corner, from the clean-clone CI run of commit 46cf22b, whose circuits are those
-of commit 6b3b54a and whose figures equal that commit's CI run ("extracted integ1": the bench
+Every row at every corner, from the clean-clone CI run of commit 91c4c6e, the first with the
+rebuilt phase generator ("extracted integ1": the bench
 simulated the extracted first integrator with the other blocks as schematics; "model": the model
 with that corner's block parameters). A row that is not met stands in signoff/pending with its
 reason and the attempts made.
@@ -170,9 +172,9 @@ iadc (signoff/iadc.toml), verdict OPEN:
 
 | row | limit | source | tt | ss_cold | ff_hot | verdict |
 |---|---|---|---|---|---|---|
-| residue_step | 10 to 16 codes | extracted integ1 | 13 | 12 | 13 | pass |
-| hold_error | at most 1 mV | extracted integ1 | 9.099 | 6.239 | 1964 | fail |
-| hold_drift | at most 1 mV | extracted integ1 | 4.104 | 1.113 | 1957 | fail |
+| residue_step | 10 to 16 codes | extracted integ1 | 13 | 13 | 13 | pass |
+| hold_error | at most 1 mV | extracted integ1 | 9.381 | 11.57 | 12.76 | fail |
+| hold_drift | at most 1 mV | extracted integ1 | 4.545 | 3.924 | 5.53 | fail |
 | ota1_saturation | at least 50 mV | extracted integ1 | 108.8 | 142.5 | 57.92 | pass |
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
 | ota1_crossing | at least 4.3 MHz | extracted integ1 | 4.921 | 5.969 | 4.707 | pass |
@@ -183,30 +185,30 @@ iadc (signoff/iadc.toml), verdict OPEN:
 | ota2_crossing | at least 1.9 MHz | extracted integ1 | 2.585 | 2.909 | 2.412 | pass |
 | quantizer_decisions | at most 0 decisions | schematic | 0 | 0 | 0 | pass |
 | inl_typical | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 |  |  | pass |
-| bow | at most 0.03 % FS | extracted integ1 | 0.005425 | 0.00155 | 0.003875 | pass |
-| bow_typical | at most 0.015 % FS | extracted integ1 | 0.005425 |  |  | pass |
-| wake | at most 5 us | extracted integ1 | 3.01 | 3.013 | 3.009 | pass |
+| bow | at most 0.03 % FS | extracted integ1 | 0.0062 | 0.0007751 | 0.006975 | pass |
+| bow_typical | at most 0.015 % FS | extracted integ1 | 0.0062 |  |  | pass |
+| wake | at most 5 us | extracted integ1 | 3.011 | 3.016 | 3.009 | pass |
 | ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 | integ1_offset | -6 to 6 mV | extracted integ1 | no value | no value | no value | pass |
-| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008035 | pass |
+| inl | at most 0.03 % FS | model, from blocks with extracted integ1 | 0.007315 | 0.005693 | 0.008805 | pass |
 | idd_active | at most 140 uA | extracted integ1 | 133.3 |  |  | pass |
-| idd_pd | at most 0.5 uA | extracted integ1 | 0.02928 |  |  | pass |
-| idd_active_logic | at most 140 uA | routed controller | 3.542 |  |  | pass |
-| idd_pd_logic | at most 0.5 uA | routed controller | 0.1002 |  |  | pass |
+| idd_pd | at most 0.5 uA | extracted integ1 | 0.02817 |  |  | pass |
+| idd_active_logic | at most 140 uA | routed controller | 3.54 |  |  | pass |
+| idd_pd_logic | at most 0.5 uA | routed controller | 0.1001 |  |  | pass |
 | noise | at most 40 uV | model, from blocks with extracted integ1 | 66.75 | 56.91 | 76.95 | not judged |
-| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.59 | 86.72 | 86.18 | not judged |
-| function_typical | at most 0.5 % FS | extracted integ1 | 0.09611 |  |  | pass |
-| function | at most 1 % FS | extracted integ1 | 0.09611 | 0.09766 | 0.1054 | pass |
+| sqnr | at least 98 dB | model, from blocks with extracted integ1 | 86.46 | 86.94 | 85.74 | not judged |
+| function_typical | at most 0.5 % FS | extracted integ1 | 0.09921 |  |  | pass |
+| function | at most 1 % FS | extracted integ1 | 0.09921 | 0.09921 | 0.1023 | pass |
 | ota1_cm_pm | at least 45 deg | extracted integ1 | 89.13 | 91.24 | 88.26 | pass |
 | ota2_pm | at least 60 deg | extracted integ1 | 63.24 | 66.35 | 62.58 | pass |
 | ota2_cm_pm | at least 45 deg | extracted integ1 | 87.08 | 86.02 | 87.3 | pass |
-| startup | at least 0 us | extracted integ1 | -5.453 | -5.458 | -3.465 | fail |
-| agree | at most 0.05 % FS | model and extracted integ1 | 0.0155 |  |  | pass |
+| startup | at least 0 us | extracted integ1 | -5.456 | -5.457 | -2.47 | fail |
+| agree | at most 0.05 % FS | model and extracted integ1 | 0.01085 |  |  | pass |
 | logic_bench | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | logic_reset | at most 0 | controller RTL in Icarus | 0 |  |  | pass |
 | flow_violations | at most 0 | routed controller | 0 |  |  | pass |
 | flow_setup | at least 0 ns | routed controller | 438.4 |  |  | pass |
-| flow_hold | at least 0 ns | routed controller | 0.2755 |  |  | pass |
+| flow_hold | at least 0 ns | routed controller | 0.2743 |  |  | pass |
 
 integ1 (signoff/integ1.toml), verdict PASS:
 
@@ -216,18 +218,42 @@ integ1 (signoff/integ1.toml), verdict PASS:
 | ota1_loop_gain | at least 64.8 dB | extracted integ1 | 70.89 | 71.34 | 68.48 | pass |
 | ota1_pm | at least 60 deg | extracted integ1 | 69.92 | 73.88 | 68.23 | pass |
 
+phases (signoff/phases.toml), verdict PASS:
+
+| row | limit | source | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc | verdict |
+|---|---|---|---|---|---|---|---|---|
+| phases_gap | at least 2 ns | schematic | 11.87 | 17.92 | 8.93 | 10.78 | 15.55 | pass |
+| phases_early | at least 2 ns | schematic | 4.055 | 6.04 | 2.834 | 3.84 | 4.884 | pass |
+| phases_extension | at least 15 ns | schematic | 29.66 | 40.87 | 23.23 | 24.71 | 39.38 | pass |
+| phases_strobe_lead | at least 0 ns | schematic | 542.3 | 560 | 532.2 | 536.7 | 554.8 | pass |
+| phases_capture | at least 0 ns | schematic | 42.64 | 60.73 | 32.72 | 37.23 | 55.15 | not judged |
+| phases_capture_max | at most 500 ns | schematic | 43.13 | 60.88 | 32.88 | 37.38 | 55.84 | not judged |
+| phases_edge | at most 2 ns | schematic | 1.338 | 1.804 | 1.139 | 1.454 | 1.362 | pass |
+| phases_mode_after_p2 | at least 0 ns | schematic | 4.985 | 7.202 | 4.087 | 5.169 | 6.282 | pass |
+| phases_mode_before_p1 | at least 0 ns | schematic | 6.547 | 10.43 | 4.667 | 5.65 | 9.199 | pass |
+| phases_mode_edges | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_modes | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_power_down | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_release | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 | pass |
+| phases_mode_flips | at most 0 flips | schematic | 0 | 0 | 0 | 0 | 0 | pass |
+| phases_mode_flips_trap | at most 0 flips | schematic | 0 | 0 | 0 | 0 | 0 | pass |
+| phases_flips_clocks | at least 100 clocks | schematic | 108 | 108 | 108 | 108 | 108 | pass |
+| phases_flips_trap_clocks | at least 100 clocks | schematic | 108 | 108 | 108 | 108 | 108 | pass |
+| phases_flop_clock_gap | at least 0 ns | schematic | 23.05 | 30.97 | 17.73 | 17.74 | 30.52 | pass |
+| phases_flop_clock_overlap | at most 0 ns | schematic | 0 | 0 | 0 | 0 | 0 | pass |
+
 <!-- end of results -->
 
 ## Rows not met
 
 - hold_error and hold_drift: after a step-2 clock with D2 = -1 the DAC plates pull the held residue
-  down and OTA2 does not recover within phi1 (9.1 and 6.2 mV at the end of phi1 at tt and ss_cold,
-  4.1 and 1.1 mV of drift over step 2). At ff_hot the hold bench read 1964 mV, because the hold and
-  step-2 mode flops of the phase generator of that design fell to 0 at an update edge at 36.5 us
-  under gear; its 26 clocks before that read at most 5.2 mV. The model carries the measured error,
-  and its INL stays within the row.
+  down and OTA2 does not recover within phi1 (9.4, 11.6 and 12.8 mV at the end of phi1 at tt,
+  ss_cold and ff_hot, 4.5, 3.9 and 5.5 mV of drift over step 2, clean-clone CI run of 91c4c6e).
+  With the phase generator before its rebuild the bench read 9.1 and 6.2 mV at tt and ss_cold and
+  1964 mV at ff_hot, where its mode flops fell at an update edge. The model carries the measured
+  error, and its INL stays within the row.
 - startup: the output common modes settle 2.5 to 5.5 us after the conversion starts, although the
   conversion starts 3.0 us after release and its codes meet the bow rows.
-- noise and sqnr (stretch rows): 57 to 77 uV and 86.2 to 86.7 dB.
+- noise and sqnr (stretch rows): 57 to 77 uV and 85.7 to 86.9 dB.
 
 signoff/pending gives each reason and the attempts made.

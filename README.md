@@ -296,9 +296,10 @@ and largest process 0.75 GB; its fifteen conversions took 662 to 805 s of CPU ea
 (953 to 1587 s in the runs of commits ff62ec4 and 46cf22b, with the old phase generator, which took
 56.6 and 70.3 min and 399 and 488 min of CPU). The macro's specification rows took 41.2 min and
 their planted faults 3.4 min after them; the conversion bench took 27.9 to 41.1 min a corner, waits
-for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, below their
-time-outs in signoff/iadc.toml (95, 75 and 20 min, set from the longer runs of the old phase
-generator). A run on 2 cores would need at least 148 min, past the landing's 120, and CI stays above
+for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, and their
+time-outs in signoff/iadc.toml (62, 35 and 10 min) are about 1.5 times those runs, so that a stalled
+run fails with its name inside the landing's limit; the phase generator's benches took at most 3.9
+min and stop at 8. A run on 2 cores would need at least 148 min, past the landing's 120, and CI stays above
 the plan's 200 min of CPU and the specification's aim of 30 minutes on 8 cores: conversion_time
 stays in signoff/pending with these figures.
 

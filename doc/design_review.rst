@@ -289,9 +289,9 @@ Review of the whole circuit built
 ---------------------------------
 
 The whole circuit was reviewed from its netlists, its CI runs and a profile of one conversion.
-Only its findings R9 and R10, on the phase generator, are entered here so far; the others (the
-first amplifier's range, the supply budget, start-up, the SQNR row and the sweeps) are open work
-and are not yet entered.
+Only its findings R9 and R10, on the phase generator, are entered here so far, with R11, found
+later in a power-up run of the whole macro. The others (the first amplifier's range, the supply
+budget, start-up, the SQNR row and the sweeps) are open work and are not yet entered.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +328,9 @@ and are not yet entered.
        inverter, squared by a second; latches without private clock inverters.
      - A conversion of 0 V at tt timed alone before and after the rebuild (README, run time);
        row conversion_time in signoff/pending while a bar is missed.
+   * - R11
+     - A reference up before VDD is clamped towards VDD during the ramp, and a release microseconds
+       later gives a wrong first code.
+     - medium
+     - PD high until the reference settles (datasheet, Timing).
+     - None. Conversion benches start with VDD up.

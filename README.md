@@ -213,7 +213,7 @@ table above). Every failure stands in signoff/pending.
 | REFP, REFN | in | reference, 1.35 V and 0.45 V; the ladder and DAC draw 21.3 uA between them at tt (model bench's block run, CI run of 9a805a6), power-down included for the ladder |
 | IBIAS | in | 5 uA bias current into the pin; dumped to VSS while powered down |
 | CLK | in | 1 MHz clock, high for sampling |
-| PD | in | power-down, high; the first conversion after release is valid |
+| PD | in | power-down, high. After power-up it must stay high until REFP and REFN have settled at the pins, and the first conversion after release is then valid |
 | CODE[17:0], READY | out | code of the last conversion, two's complement, and its flag |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 

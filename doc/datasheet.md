@@ -9,7 +9,8 @@ transfer is
 
     CODE = 64512 U / (2 Vref),   Vref = REFP - REFN = 0.9 V
 
-Every conversion starts from reset, and the first conversion after power-down release is valid.
+Every conversion starts from reset, and the first conversion after power-down release is valid once
+the reference has settled (see Timing).
 Gain error is not trimmed in the macro.
 
 Each figure below names its source: the model (Python, with the parameters of block runs at the
@@ -24,7 +25,7 @@ block a schematic with estimated wire loads), and the run that made it.
 | REFP, REFN | in | reference, 1.35 V and 0.45 V |
 | IBIAS | in | 5 uA bias current into the pin; dumped to VSS while powered down |
 | CLK | in | 1 MHz clock; the macro samples while it is high |
-| PD | in | power-down, active high |
+| PD | in | power-down, active high. After power-up it must stay high until REFP and REFN have settled at the pins (see Timing) |
 | CODE[17:0] | out | code of the last conversion, two's complement |
 | READY | out | high once a code is valid |
 | VDD, VSS | supply | 1.7 to 1.9 V |
@@ -62,7 +63,11 @@ C) and ff_hot (1.9 V, 85 C, low R and C).
 Conversions run back to back, 98 clocks each (10.2 kS/s at 1 MHz). A conversion is the first after
 release or any later one; each starts from reset. PD high stops the controller's clock through a
 library clock-gating cell, stops the phase generator's clock, cuts the bias branches and presets the
-common-mode loops.
+common-mode loops. After power-up, PD must stay high until REFP and REFN have settled at the pins.
+A conversion released while the reference still settles, for example a few microseconds after the
+supply ramp with 100 ohm and 100 nF a pin, is not valid. While VDD is below REFP the pins are
+clamped to VDD through the switches' junctions, so a reference that is up before VDD is pulled down
+and settles again after the ramp.
 
 ## Transfer, gain and offset
 
@@ -102,8 +107,9 @@ linearity; the bow with 2 kohm was not run.
 | converting | 133.3 uA | 3.54 uA | 136.9 uA | 140 uA |
 | powered down | 0.028 uA | 0.100 uA | 0.128 uA | 0.5 uA |
 
-Reference current is not included. The analog currents come from the conversion transients (extracted
-integ1), the controller's from the power report of the routed netlist with the activity of a
+Reference current is not included. Nor is the 5 uA into IBIAS, which keeps flowing from its source
+while the macro is powered down and dumps it to VSS. The analog currents come from the conversion
+transients (extracted integ1), the controller's from the power report of the routed netlist with the activity of a
 gate-level simulation of conversions and of power-down. Powered down, the macro drew 0.008 uA at
 ss_cold and 3.54 uA at ff_hot in the same run. The specification bounds the powered-down
 current at the typical corner only. At ff_hot it is the subthreshold leakage of the logic's

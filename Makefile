@@ -45,10 +45,12 @@ logic:
 
 # the model at one corner, its parameters from the corner's block runs
 model: layout
+	rm -rf build/block-runs
 	signoff sim signoff/iadc.toml model --corner $(CORNER)
 
 # the conversion bench at the typical corner, with the model's agreement with its codes
 agree: rtl layout
+	rm -rf build/block-runs
 	signoff sim signoff/iadc.toml conv --corner tt
 
 setup:
@@ -60,9 +62,11 @@ unit: setup rtl
 
 # The macro's configuration beside the first integrator's and then the phase generator's, those
 # two one job at a time, since the macro's conversions and block runs take every core through the
-# pool of benches/slots.py. Each one's verdict is printed, and any FAIL fails the target.
+# pool of benches/slots.py. Each one's verdict is printed, and any FAIL fails the target. A block run
+# that the model and the conversions' agreement share is kept in build/block-runs for this run alone.
 signoff: rtl layout
 	mkdir -p build
+	rm -rf build/block-runs
 	{ signoff run signoff/integ1.toml -j 1 >build/signoff_integ1.log 2>&1; s1=$$?; \
 	  signoff run signoff/phases.toml -j 1 >build/signoff_phases.log 2>&1; s2=$$?; \
 	  test $$s1 -eq 0 -a $$s2 -eq 0; } & side=$$!; \

@@ -137,6 +137,19 @@ agreement (0.0155 % FS) were those of the earlier runs. That is still above the 
 the fifteen conversions alone took 267 and 339 min of CPU, and the run-time row stays open in
 signoff/pending.
 
+Time-outs set on a fast machine
+-------------------------------
+The time-outs of signoff/iadc.toml were about 1.5 times the benches' runs in the clean-clone CI run
+of commit 91c4c6e. In two clean-clone runs of commit cd2cca8 on a loaded machine, where a
+conversion took 2493 to 2716 s of CPU against 662 to 805 s, the conversion bench reached its 62 min
+at every corner. The model bench reached its 35 min with most block runs still waiting for slots
+behind the conversions, so the idd goals had no figure and the model fault could not fail its row.
+The landing of that commit failed the same way after 4012 s. The time-outs now allow a machine about four times slower (95 min
+for the conversion and model benches, 30 for the hold bench and 20 for the phase generator's). The
+block runs that the agreement and the model bench both make at tt are made once in a sign-off run.
+A model run at tt took 586 s of CPU with its block runs and 24 s when it found them made (two runs
+one after the other outside CI, the same INL, noise and SQNR).
+
 Phase generator rebuilt
 -----------------------
 The phase generator set half of a conversion's devices (458 of its MOSFETs) and delayed with 24

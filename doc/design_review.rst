@@ -261,15 +261,16 @@ Review of the plan for run time
        bench's time-out set on 8 cores can fire on the 2 cores a landing may have.
      - high
      - Conversions and the model's block runs take slots of a machine-wide pool as large as the
-       cores; each bench's time-out follows its measured run, below the landing's limit.
+       cores; each bench's time-out allows a machine four times slower than its measured run, below
+       the landing's limit.
      - The clean-clone CI run in the README (wall, CPU and peak processes); the design failures,
        "CI oversubscribed past the landing's limit".
    * - T2
      - The agreement bench converted at tt three inputs that the conversion bench already
        converted there.
      - medium
-     - The conversion bench at tt runs the model's block runs beside its five conversions and
-       prints the agreement with its own codes.
+     - The conversion bench at tt runs the model's block runs beside its five conversions, shares
+       them with the model bench, and prints the agreement with its own codes.
      - Row agree (conv.agree_pct_fs).
    * - T3
      - The planted model fault reran the model bench at every corner after the specification

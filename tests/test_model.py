@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import capacitors, combine, figures, front, loop, parameters, timing
+from model import blocks, capacitors, combine, figures, front, loop, parameters, timing
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -239,3 +239,55 @@ def test_front_stops_at_a_jump_of_the_held_value():
     result = front.figures(waves, dict(input_v=0.18, lead_ohm=100))
     assert result["mode_flips"] == 1
     assert result["hold_step_v"][1] == pytest.approx(0.0, abs=1e-9)
+
+
+# block runs shared between the conversion and model benches
+
+def fake_ngspice(calls, status=0):
+    def run(argv, cwd, log):
+        calls.append(Path(cwd))
+        log.write("gain_db = 70.5\n")
+        (Path(cwd) / "table.txt").write_text(f"made in {Path(cwd).name}\n")
+        return status, 1.0
+    return run
+
+
+def test_same_block_run_is_simulated_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "MEMO", tmp_path / "memo")
+    monkeypatch.setattr(blocks.slots, "run", fake_ngspice(calls))
+    first, second, other = (tmp_path / name for name in ("conv", "model", "other"))
+    for folder in (first, second, other):
+        folder.mkdir()
+    assert blocks.simulate(first, "k1") == 0
+    assert blocks.simulate(second, "k1") == 0
+    assert blocks.simulate(other, "k2") == 0
+    assert calls == [first, other]
+    assert (second / "run.log").read_text() == "gain_db = 70.5\n"
+    assert (second / "table.txt").read_text() == "made in conv\n"
+    assert (second / "reused.txt").read_text().strip() == str(first)
+    assert not (other / "reused.txt").exists()
+
+
+def test_failed_block_run_is_not_kept(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "MEMO", tmp_path / "memo")
+    monkeypatch.setattr(blocks.slots, "run", fake_ngspice(calls, status=1))
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        assert blocks.simulate(tmp_path / name, "k1") == 1
+    assert len(calls) == 2
+
+
+def test_memo_key_ignores_where_the_netlist_lies(tmp_path):
+    text = "* cells\n.subckt ota1 a b\nm1 a b 0 0 nfet w=1 l=1\n.ends\n"
+    netlists = []
+    for name, title in (("conv", "* The cells of bench conv"), ("model", "* The cells of bench model")):
+        (tmp_path / name).mkdir()
+        netlists.append(tmp_path / name / "cells.spice")
+        netlists[-1].write_text(f"{title}\n{text}")
+    decks = [f"ota1 loop\n.include {netlist}\n.tran 1n 1u\n" for netlist in netlists]
+    assert blocks.memo_key(decks[0], netlists[0]) == blocks.memo_key(decks[1], netlists[1])
+    netlists[1].write_text(text.replace("w=1", "w=2"))
+    assert blocks.memo_key(decks[0], netlists[0]) != blocks.memo_key(decks[1], netlists[1])
+    assert blocks.memo_key(decks[0], netlists[0]) != blocks.memo_key(decks[0].replace("1u", "2u"), netlists[0])

@@ -296,12 +296,17 @@ and largest process 0.75 GB; its fifteen conversions took 662 to 805 s of CPU ea
 (953 to 1587 s in the runs of commits ff62ec4 and 46cf22b, with the old phase generator, which took
 56.6 and 70.3 min and 399 and 488 min of CPU). The macro's specification rows took 41.2 min and
 their planted faults 3.4 min after them; the conversion bench took 27.9 to 41.1 min a corner, waits
-for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, and their
-time-outs in signoff/iadc.toml (62, 35 and 10 min) are about 1.5 times those runs, so that a stalled
-run fails with its name inside the landing's limit; the phase generator's benches took at most 3.9
-min and stop at 8. A run on 2 cores would need at least 148 min, past the landing's 120, and CI stays above
-the plan's 200 min of CPU and the specification's aim of 30 minutes on 8 cores: conversion_time
-stays in signoff/pending with these figures.
+for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, and the
+phase generator's benches at most 3.9 min. On a loaded machine (clean-clone runs of commit cd2cca8,
+2026-12-26) a conversion took 2493 to 2716 s of CPU, and the conversion and model benches reached
+their time-outs of 62 and 35 min at every corner. The time-outs now allow a machine about four
+times slower than the run of 91c4c6e: 95 min for the conversion and model benches, whose block
+runs wait for slots behind the conversions, 30 for the hold bench and 20 for the phase generator's,
+so that a stalled run still fails with its name inside the landing's limit. The model's block runs
+at tt are made once in a sign-off run and shared by the model bench and the conversion bench's
+agreement (build/block-runs, emptied by `make signoff`). A run on 2 cores would need at least 148
+min, past the landing's 120, and CI stays above the plan's 200 min of CPU and the specification's
+aim of 30 minutes on 8 cores: conversion_time stays in signoff/pending with these figures.
 
 ## Layout of the repository
 

@@ -93,7 +93,7 @@ def convert(folder, input_v, rref, header, netlist):
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     (folder / "run.sp").write_text(deck_text(input_v, rref, header, netlist))
     with open(folder / "run.log", "w") as log:
-        status, cpu_s = slots.run(["ngspice", "-b", "run.sp"], folder, log)
+        status, cpu_s = slots.run(["ngspice", "-b", "run.sp"], folder, log, ahead=True)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if status != 0 or errors:

@@ -5,13 +5,16 @@ and the model's block runs take a slot here before they start. A slot is a lock 
 files as the machine has cores, in a folder that every copy of the project shares (signoff plants
 faults in copies), and the lock goes with the process that holds it, so a killed bench frees it.
 A slot is also withheld while the machine already runs as many ngspice processes as it has cores,
-which counts the decks that signoff starts itself.
+which counts the decks that signoff starts itself. Conversions queue ahead of the block runs: while
+one waits, no other run takes a slot, so that the longest runs start first and the short ones fill
+the cores around them instead of leaving a last wave of conversions alone at the end.
 """
 
 import contextlib
 import fcntl
 import os
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -45,7 +48,7 @@ def simulations_running():
 
 
 @contextlib.contextmanager
-def slot():
+def slot(ahead=False):
     """Hold one slot of the pool while the body starts and runs its simulation.
 
     The body gets the admission lock, held until its simulation has started, so that two benches
@@ -53,22 +56,59 @@ def slot():
     """
     FOLDER.mkdir(parents=True, exist_ok=True)
     admission = open(FOLDER / "admission", "a")
+    queued = enqueue() if ahead else None
     held = None
     try:
         while held is None:
             fcntl.flock(admission, fcntl.LOCK_EX)
-            held = take_free()
+            if ahead or not waiting_ahead():
+                held = take_free()
             if held is not None and simulations_running() >= cores():
                 held.close()
                 held = None
             if held is None:
                 fcntl.flock(admission, fcntl.LOCK_UN)
                 time.sleep(WAIT_S)
+        if queued is not None:
+            dequeue(queued)
+            queued = None
         yield admission
     finally:
         admission.close()
+        if queued is not None:
+            dequeue(queued)
         if held is not None:
             held.close()
+
+
+def enqueue():
+    """A locked file in the queue folder, which tells the others that a run waits ahead of them."""
+    queue = FOLDER / "queue"
+    queue.mkdir(exist_ok=True)
+    path = queue / f"{os.getpid()}-{threading.get_ident()}"
+    handle = open(path, "a")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    return path, handle
+
+
+def dequeue(queued):
+    path, handle = queued
+    path.unlink(missing_ok=True)
+    handle.close()
+
+
+def waiting_ahead():
+    """True while a run queued ahead still waits; a file left unlocked by a killed run counts for nothing."""
+    queue = FOLDER / "queue"
+    if not queue.is_dir():
+        return False
+    for path in queue.iterdir():
+        with contextlib.suppress(FileNotFoundError), open(path) as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+    return False
 
 
 def take_free():
@@ -83,9 +123,9 @@ def take_free():
     return None
 
 
-def run(argv, cwd, log):
+def run(argv, cwd, log, ahead=False):
     """Run one simulation in a slot; its exit status and CPU seconds (user and system)."""
-    with slot() as admission:
+    with slot(ahead) as admission:
         process = subprocess.Popen(argv, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         fcntl.flock(admission, fcntl.LOCK_UN)
         _, status, usage = os.wait4(process.pid, 0)

@@ -48,8 +48,10 @@ def test_the_deck_takes_its_input_and_drops_what_the_netlist_holds(tmp_path):
     assert "$ROOT" not in text
 
 
-def fake_ngspice(log_text, status=0, cpu_s=1500.0):
-    def run(command, cwd, log):
+def fake_ngspice(log_text, status=0, cpu_s=1500.0, queued=None):
+    def run(command, cwd, log, ahead=False):
+        if queued is not None:
+            queued.append(ahead)
         log.write(log_text)
         return status, cpu_s
     return run
@@ -74,8 +76,10 @@ def test_a_run_that_fails_or_misses_a_figure_is_an_error(tmp_path, monkeypatch, 
 def test_a_whole_run_gives_every_figure(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("")
     (tmp_path / "cells.spice").write_text(FLAT)
-    monkeypatch.setattr(conv_run.slots, "run", fake_ngspice(FULL_LOG))
+    queued = []
+    monkeypatch.setattr(conv_run.slots, "run", fake_ngspice(FULL_LOG, queued=queued))
     values = conv_run.convert(tmp_path / "run", 0.3, 100, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert queued == [True]
     assert values["input_v"] == 0.3
     assert set(conv_run.DECK_FIGURES) <= set(values)
     assert values["cpu_s"] == 1500.0

@@ -105,3 +105,41 @@ def test_the_count_finds_a_running_simulation(tmp_path):
         for process in (sleeper, other):
             process.kill()
             process.wait()
+
+
+def test_a_conversion_goes_ahead_of_a_block_run(pool, monkeypatch):
+    monkeypatch.setenv("IADC_SLOTS", "1")
+    order = []
+
+    def wait_for_slot(name, ahead):
+        with slots.slot(ahead) as admission:
+            slots.fcntl.flock(admission, slots.fcntl.LOCK_UN)
+            order.append(name)
+            time.sleep(0.05)
+
+    holder = slots.slot()
+    slots.fcntl.flock(holder.__enter__(), slots.fcntl.LOCK_UN)
+    block = threading.Thread(target=wait_for_slot, args=("block run", False))
+    block.start()
+    time.sleep(0.1)
+    conversion = threading.Thread(target=wait_for_slot, args=("conversion", True))
+    conversion.start()
+    deadline = time.time() + 5
+    while not slots.waiting_ahead() and time.time() < deadline:
+        time.sleep(0.01)
+    holder.__exit__(None, None, None)
+    block.join(5)
+    conversion.join(5)
+    assert order == ["conversion", "block run"]
+    assert not slots.waiting_ahead()
+
+
+def test_a_queue_file_left_by_a_killed_conversion_holds_nothing(pool):
+    (pool / "queue").mkdir(parents=True)
+    (pool / "queue" / "12345-1").write_text("")
+    assert not slots.waiting_ahead()
+    started = threading.Event()
+    waiting = threading.Thread(target=taken, args=(started,))
+    waiting.start()
+    assert started.wait(5)
+    waiting.join()

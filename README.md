@@ -271,9 +271,10 @@ signoff counts a command bench as one job however many simulations it starts, so
 the model's block runs each take a slot of a pool as large as the machine's cores before they start
 (benches/slots.py, lock files in /tmp/iadc-ngspice-slots that every copy of the project shares); a
 slot is also withheld while the machine already runs as many ngspice processes as it has cores,
-which counts the decks that signoff starts itself. `make signoff` runs the first integrator's
-configuration and then the phase generator's beside the macro's, one job at a time. The same targets
-run on 2 cores and on 8.
+which counts the decks that signoff starts itself. Conversions queue ahead of block runs, so the
+longest runs start first and the block runs fill the cores around them. `make signoff` runs the
+first integrator's configuration and then the phase generator's beside the macro's, one job at a
+time. The same targets run on 2 cores and on 8.
 
 The phase generator's own configuration (signoff/phases.toml) runs its timing bench (phases_tran)
 and the mode-flips bench at tt, ss_cold, ff_hot and at the two crossings where the passives sit
@@ -298,15 +299,16 @@ and largest process 0.75 GB; its fifteen conversions took 662 to 805 s of CPU ea
 their planted faults 3.4 min after them; the conversion bench took 27.9 to 41.1 min a corner, waits
 for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, and the
 phase generator's benches at most 3.9 min. On a loaded machine (clean-clone runs of commit cd2cca8,
-2026-12-26) a conversion took 2493 to 2716 s of CPU, and the conversion and model benches reached
-their time-outs of 62 and 35 min at every corner. The time-outs now allow a machine about four
-times slower than the run of 91c4c6e: 95 min for the conversion and model benches, whose block
-runs wait for slots behind the conversions, 30 for the hold bench and 20 for the phase generator's,
-so that a stalled run still fails with its name inside the landing's limit. The model's block runs
-at tt are made once in a sign-off run and shared by the model bench and the conversion bench's
-agreement (build/block-runs, emptied by `make signoff`). A run on 2 cores would need at least 148
-min, past the landing's 120, and CI stays above the plan's 200 min of CPU and the specification's
-aim of 30 minutes on 8 cores: conversion_time stays in signoff/pending with these figures.
+2026-12-26) a conversion's run took 2493 to 2716 s by ngspice's own clock, and the conversion and
+model benches reached their time-outs of 62 and 35 min at every corner. The time-outs now allow a
+machine about four times slower than the run of 91c4c6e: 95 min for the conversion and model
+benches, whose block runs wait for slots behind the conversions, 30 for the hold bench and 20 for
+the phase generator's, so that a stalled run still fails with its name inside the landing's limit.
+The model's block runs at tt are made once in a sign-off run and shared by the model bench and the
+conversion bench's agreement (build/block-runs, emptied by `make signoff`). A run on 2 cores would
+need at least 148 min, past the landing's 120, and CI stays above the plan's 200 min of CPU and the
+specification's aim of 30 minutes on 8 cores: conversion_time stays in signoff/pending with these
+figures.
 
 ## Layout of the repository
 

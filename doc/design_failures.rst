@@ -142,19 +142,26 @@ Time-outs set on a fast machine
 The time-outs of signoff/iadc.toml were about 1.5 times the benches' runs in the clean-clone CI run
 of commit 91c4c6e, where a conversion took 662 to 805 s of CPU. In two clean-clone runs of commit
 cd2cca8 on a loaded machine, where a conversion's run took 2493 to 2716 s by ngspice's own clock,
-the conversion bench reached its 62 min at every corner. The model bench reached its 35 min with most block runs still waiting for slots
-behind the conversions, so the idd goals had no figure and the model fault could not fail its row.
-The landing of that commit failed the same way after 4012 s. The time-outs now allow a machine about four times slower (95 min
-for the conversion and model benches, 30 for the hold bench and 20 for the phase generator's). The
-block runs that the agreement and the model bench both make at tt are made once in a sign-off run.
-A model run at tt took 586 s of CPU with its block runs and 24 s when it found them made (two runs
-one after the other outside CI, the same INL, noise and SQNR).
+the conversion bench reached its 62 min at every corner. The model bench reached its 35 min with
+most block runs still waiting for slots behind the conversions, so the idd goals had no figure and
+the model fault could not fail its row. The landing of that commit failed the same way after 4012 s.
+The time-outs now allow a much slower machine (95 min for the conversion and model benches, 30 for
+the hold bench and 20 for the phase generator's). The block runs that the agreement and the model
+bench both make at tt are made once in a sign-off run. A model run at tt took 586 s of CPU with its
+block runs and 24 s when it found them made (two runs one after the other outside CI, the same INL,
+noise and SQNR).
 
 The clean-clone run of commit f764249, with these time-outs, exited 0 in 73.3 min of wall and 424
-min of CPU on the same machine, its conversions 969 to 1171 s of CPU each and its codes those of
-the run of 91c4c6e. Conversions and block runs had taken free slots in no order, so five
-conversions started late and, for the last 9 min of the specification rows, ran with nothing else
-beside them. Conversions now queue ahead of block runs in the pool.
+min of CPU on the same machine, its conversions 969 to 1171 s of CPU each and its codes those of the
+run of 91c4c6e. Conversions and block runs had taken free slots in no order, so five conversions
+started late and, for the last 9 min of the specification rows, ran with nothing else beside them.
+Conversions now queue ahead of block runs in the pool.
+
+The clean-clone run of commit 569695c ran while the machine's hypervisor took 8 to 49 % of the busy
+time of its cores (five samples). After 51 min six of the fifteen conversions were done, at about
+2000 s each by ngspice's clock, and at that rate the last ones would have ended at about the 95 min
+time-out, so the run was stopped there. The conversion and model benches now stop at 105 min, which
+with the planted faults after them still ends inside the landing's 120 min.
 
 Phase generator rebuilt
 -----------------------

@@ -261,8 +261,8 @@ Review of the plan for run time
        bench's time-out set on 8 cores can fire on the 2 cores a landing may have.
      - high
      - Conversions and the model's block runs take slots of a machine-wide pool as large as the
-       cores; each bench's time-out allows a machine four times slower than its measured run, below
-       the landing's limit.
+       cores; each bench's time-out allows a machine more than twice as slow as its measured run,
+       below the landing's limit.
      - The clean-clone CI run in the README (wall, CPU and peak processes); the design failures,
        "CI oversubscribed past the landing's limit".
    * - T2

@@ -300,13 +300,15 @@ their planted faults 3.4 min after them; the conversion bench took 27.9 to 41.1 
 for slots included, the model bench 19.6 to 23.1 min and the hold bench 5.2 to 5.6 min, and the
 phase generator's benches at most 3.9 min. On a loaded machine (clean-clone runs of commit cd2cca8,
 2026-12-26) a conversion's run took 2493 to 2716 s by ngspice's own clock, and the conversion and
-model benches reached their time-outs of 62 and 35 min at every corner. The time-outs now allow a
-machine about four times slower than the run of 91c4c6e: 95 min for the conversion and model
-benches, whose block runs wait for slots behind the conversions, 30 for the hold bench and 20 for
-the phase generator's, so that a stalled run still fails with its name inside the landing's limit.
-The model's block runs at tt are made once in a sign-off run and shared by the model bench and the
-conversion bench's agreement (build/block-runs, emptied by `make signoff`). A run on 2 cores would
-need at least 148 min, past the landing's 120, and CI stays above the plan's 200 min of CPU and the
+model benches reached their time-outs of 62 and 35 min at every corner. The time-outs are now 105
+min for the conversion and model benches, whose block runs wait for slots behind the conversions, 30
+for the hold bench and 20 for the phase generator's, so that a slow machine can finish while a
+stalled run still fails with its name inside the landing's limit, planted faults included. The
+clean-clone run of commit f764249 on this machine exited 0 in 73.3 min of wall and 424 min of CPU,
+with the 95 min time-outs of that commit, its conversions 969 to 1171 s of CPU each. The model's
+block runs at tt are made once in a sign-off run and shared by the model bench and the conversion
+bench's agreement (build/block-runs, emptied by `make signoff`). A run on 2 cores would need at
+least 148 min, past the landing's 120, and CI stays above the plan's 200 min of CPU and the
 specification's aim of 30 minutes on 8 cores: conversion_time stays in signoff/pending with these
 figures.
 
